@@ -1,0 +1,51 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/dartherm.toml
+SAR_VVP := build/dt_sar.vvp
+
+.PHONY: setup rtl conversion test check signoff tables plots dac-transfer sensor-op clean
+
+setup: $(VENV)/.installed rtl
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+rtl: $(SAR_VVP)
+
+$(SAR_VVP): rtl/dt_sar.sv benches/dt_sar_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/dt_sar_cosim.sv rtl/dt_sar.sv
+
+# MAIN JOB
+conversion: setup
+	signoff sim $(CONFIG) channel --corner tt
+
+# TESTS
+test: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# GENERATED FILES
+tables: setup
+	$(PY) -m dartherm.gmid
+
+plots: setup
+	$(PY) -m dartherm.plot_conversion
+
+# RUNS OUTSIDE CI
+dac-transfer: setup
+	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt
+
+sensor-op: setup
+	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp 125
+	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp -40
+
+clean:
+	rm -rf build

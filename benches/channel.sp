@@ -1,0 +1,82 @@
+* dartherm channel, one conversion at DEM pointer 0
+.include $ROOT/cells/dt_comparator.spice
+.include $ROOT/cells/dt_channel.spice
+
+* SUPPLIES AND REFERENCE
+VDD vdd_source 0 {vdd}
+RDD vdd_source vdd 1
+VREFSRC vref_source 0 {vref}
+RREF vref_source vref 50
+CREF vref 0 100p
+
+* CLOCK AND CONTROL INPUTS
+VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
+RCLK clk_source clk 50
+VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
+VRUN run 0 pwl(0 0 400n 0 401n {vdd})
+VLOW low 0 0
+
+* LOGIC
+* Single thresholds at VDD/2: a band between in_low and in_high gives an unknown state, which Icarus counts as an extra clock edge.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=500p t_fall=500p
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_sar.vvp"]
+
+ain [clk rstn run vdd low low low low dec] [dclk drstn drun dfix dsel3 dsel2 dsel1 dsel0 ddec] to_logic
+asar [dclk drstn drun dfix dsel3 dsel2 dsel1 dsel0 ddec]
++ [dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 drst dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlclk
++  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] sar
+aout [dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 drst dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlclk]
++ [sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lclk] to_analog
+acode [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
+
+* CHANNEL
+Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 lclk dec dt_channel
+
+.control
+save v(vdd) v(xchannel.vs) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+tran 2n 12u
+
+* sentinels: a measure that finds no event leaves them at -1
+let t_valid = -1
+let vs_sample = -1
+let vs_step = -1
+meas tran supply find v(vdd) at=300n
+let half = supply / 2
+meas tran t_valid when v(valid)=$&half rise=1
+meas tran vs_sample find v(xchannel.vs) when v(rst)=$&half fall=1
+meas tran vs_step find v(xchannel.vs) when v(d9)=$&half fall=1
+meas tran vref_pin find v(vref) when v(d9)=$&half fall=1
+if t_valid < 0 | vs_sample < 0 | vs_step < 0
+  echo "error: a conversion event was not found"
+  quit 1
+end
+
+* code bits settle with code_valid, so they are read 100 ns later
+let t_read = t_valid + 100e-9
+let code = 0
+let weight = 512
+foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+  meas tran level find v($bit) at=$&t_read
+  if level > half
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+
+* one conversion is 21 clock cycles ending at code_valid
+let t_start = t_valid - 21 * 500e-9
+meas tran idd avg i(vdd) from=$&t_start to=$&t_valid
+
+let step_v = vs_sample - vs_step
+let ideal = 1024 * step_v / vref_pin
+let error_lsb = code - ideal
+let current_ua = -idd * 1e6
+let temp_c = step_v / (8.617333e-5 * ln(8)) - 273.15
+echo "code = $&code"
+echo "step_mv = $&{step_v * 1000}"
+echo "code_error_lsb = $&error_lsb"
+echo "supply_current_ua = $&current_ua"
+echo "implied_temp_c = $&temp_c"
+.endc
+.end

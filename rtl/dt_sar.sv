@@ -1,0 +1,149 @@
+// SAR conversion control with the DEM pointer and nine-conversion sum.
+
+`timescale 1ns / 1ps
+
+module dt_sar (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        dem_fix,
+    input  logic [3:0]  dem_sel,
+    input  logic        decision,     // 1 when TOPD is above TOPS
+    output logic [8:0]  sel,
+    output logic        top_rst,
+    output logic [9:0]  dac,          // 1 puts the bit's bottom plate on VREF
+    output logic        latch_clk,
+    output logic [9:0]  code,
+    output logic        code_valid,
+    output logic [13:0] sum,
+    output logic        sum_valid,
+    output logic [3:0]  pointer
+);
+
+    localparam int SAMPLE_CYCLES = 8;
+    localparam int STEP_CYCLES = 2;
+    localparam int BITS = 10;
+    localparam int UNITS = 9;
+
+    typedef enum logic [1:0] {IDLE, SAMPLE, STEP, CONVERT} phase_t;
+
+    phase_t      phase;
+    logic [3:0]  count;
+    logic [3:0]  active;          // pointer of the conversion in progress
+    logic [3:0]  rotation;        // conversions in the current sum
+    logic [13:0] partial;
+    logic [9:0]  trial;           // one-hot bit under test
+    logic        fire;
+
+    // POINTER CHOICE
+    function automatic logic [3:0] next_pointer(input logic [3:0] current);
+        if (dem_fix)
+            return (dem_sel < UNITS) ? dem_sel : 4'd0;
+        return (current == UNITS - 1) ? 4'd0 : current + 4'd1;
+    endfunction
+
+    function automatic logic [8:0] one_hot(input logic [3:0] index);
+        return 9'b1 << index;
+    endfunction
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase      <= IDLE;
+            count      <= '0;
+            active     <= '0;
+            rotation   <= '0;
+            partial    <= '0;
+            trial      <= '0;
+            sel        <= 9'b1;
+            top_rst    <= 1'b1;
+            dac        <= '1;
+            fire       <= 1'b0;
+            code       <= '0;
+            code_valid <= 1'b0;
+            sum        <= '0;
+            sum_valid  <= 1'b0;
+            pointer    <= '0;
+        end else begin
+            code_valid <= 1'b0;
+            sum_valid  <= 1'b0;
+
+            case (phase)
+                IDLE: begin
+                    top_rst <= 1'b1;
+                    dac     <= '1;
+                    fire    <= 1'b0;
+                    if (dem_fix)
+                        active <= next_pointer(active);
+                    sel <= one_hot(dem_fix ? next_pointer(active) : active);
+                    if (run) begin
+                        phase <= SAMPLE;
+                        count <= '0;
+                    end
+                end
+
+                SAMPLE: begin
+                    if (count == SAMPLE_CYCLES - 1) begin
+                        phase   <= STEP;
+                        count   <= '0;
+                        top_rst <= 1'b0;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+
+                // The plates are released one cycle before the units move, so VS steps only once both are floating.
+                STEP: begin
+                    if (count == STEP_CYCLES - 1) begin
+                        phase <= CONVERT;
+                        count <= '0;
+                        trial <= 10'b1 << (BITS - 1);
+                        dac   <= ~(10'b1 << (BITS - 1));
+                        fire  <= 1'b1;
+                    end else begin
+                        count <= count + 4'd1;
+                        sel   <= ~one_hot(active);
+                    end
+                end
+
+                CONVERT: begin
+                    if (trial == '0) begin
+                        code       <= ~dac;
+                        code_valid <= 1'b1;
+                        pointer    <= active;
+                        if (rotation == UNITS - 1) begin
+                            sum       <= partial + {4'd0, ~dac};
+                            sum_valid <= 1'b1;
+                            partial   <= '0;
+                            rotation  <= '0;
+                        end else begin
+                            partial  <= partial + {4'd0, ~dac};
+                            rotation <= rotation + 4'd1;
+                        end
+                        active  <= next_pointer(active);
+                        sel     <= one_hot(next_pointer(active));
+                        top_rst <= 1'b1;
+                        dac     <= '1;
+                        count   <= '0;
+                        if (run)
+                            phase <= SAMPLE;
+                        else
+                            phase <= IDLE;
+                    end else begin
+                        // a trial bit stays lowered while TOPD is still above TOPS
+                        dac   <= (decision ? dac : (dac | trial)) & ~(trial >> 1);
+                        trial <= trial >> 1;
+                        fire  <= (trial >> 1) != '0;
+                    end
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+    // LATCH CLOCK
+    // Enabled while the clock is high and gated by its low half, so the AND never glitches.
+    assign latch_clk = fire & ~clk;
+
+endmodule

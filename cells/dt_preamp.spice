@@ -1,0 +1,57 @@
+.subckt dt_preamp VDD VSS INP INN OUTP OUTN PBIAS
+
+* TAIL
+* The tail has 30 unit devices (30 uA). The 125 C noise limit needs this current at a time
+* constant short enough to recover from 25 mV within 100 ns at slow.
+XT0 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u  $ 1 uA each from PBIAS, IC 4.7, gm/ID 11
+XT1 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT2 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT3 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT4 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT5 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT6 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT7 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT8 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT9 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT10 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT11 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT12 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT13 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT14 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT15 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT16 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT17 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT18 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT19 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT20 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT21 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT22 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT23 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT24 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT25 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT26 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT27 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT28 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+XT29 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+
+* INPUT PAIR
+* Bulk is tied to the common source to keep VCM + VSG + tail VDSAT near 0.95 V at slow.
+XP1 OUTN INP TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6  $ 0.1 uA/um, IC 0.22, gm/ID 26 at tt
+XP2 OUTN INP TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
+XN1 OUTP INN TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
+XN2 OUTP INN TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
+
+* LOADS
+* The output sits at 0.22 V at 27 C. The tail current from dt_bias is PTAT, and at fast and 125 C
+* the output rises to 0.35 V while VCM + VSG is only 0.54 V, so a higher level would push the pair
+* into triode there.
+XRP1 OUTP MIDP VSS rppd w=1u l=28.2u  $ 7.3 kOhm, 14.7 kOhm with its twin
+XRP2 MIDP VSS VSS rppd w=1u l=28.2u
+XRN1 OUTN MIDN VSS rppd w=1u l=28.2u
+XRN2 MIDN VSS VSS rppd w=1u l=28.2u
+
+* OUTPUT CAPACITORS
+XCP OUTP VSS cap_cmim w=20u l=20u  $ 0.6 pF, 9 ns with the load at tt
+XCN OUTN VSS cap_cmim w=20u l=20u
+
+.ends dt_preamp

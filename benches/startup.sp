@@ -1,4 +1,4 @@
-dartherm dt_bias start-up from a supply ramp, loaded by dt_sensor and the preamp tail
+dartherm dt_bias start-up from a supply ramp and from the dead state, loaded by dt_sensor and dt_preamp
 
 * SUPPLY
 * The dc value serves the operating point, the ramp serves the transients.
@@ -29,28 +29,41 @@ Cw_VS vs 0 200f $ 1 mm to the array at 0.2 fF/um
 XTOPS vcm 0 cap_cmim w=47u l=47u $ sampling top plate through its reset switch
 XTOPD vcm 0 cap_cmim w=47u l=47u $ DAC top plate through its reset switch
 
-* PREAMP TAIL
-Vtail tail 0 dc 0.6 pwl(0 0 {ramp} 0.6)
-XT0 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT1 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT2 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT3 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT4 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT5 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT6 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT7 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT8 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT9 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT10 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT11 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT12 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT13 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT14 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT15 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT16 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT17 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT18 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XT19 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
+* PREAMP
+* The preamp's inputs sit on VCM, as the top plates do during sampling.
+Xpre vdd 0 vcm vcm outp outn pbias dt_preamp
+
+* SECOND COPY FROM THE DEAD STATE
+* A supply ramp starts the core even without its start-up branch, so a second,
+* identical copy sits on a supply that is up from the start, with its core held
+* in the zero-current state by .ic until the transient begins.
+Vup supply_up 0 {vdd}
+Rup supply_up vdd2 10
+.ic v(pbias2)={vdd} v(xb2.ng)=0 v(nbias2)=0 v(ncas2)=0 v(xb2.st)=0
+
+XB2 vdd2 0 nbias2 ncas2 pbias2 vg2 vcm2 dt_bias
+XS2 vdd2 sensor_vss2 vg2 nbias2 ncas2 sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b vs2 dt_sensor
+Vground2 sensor_vss2 0 0
+
+* SELECT INPUTS
+Rsel0b vdd2 sel0b 1k
+Rsel1b 0 sel1b 1k
+Rsel2b 0 sel2b 1k
+Rsel3b 0 sel3b 1k
+Rsel4b 0 sel4b 1k
+Rsel5b 0 sel5b 1k
+Rsel6b 0 sel6b 1k
+Rsel7b 0 sel7b 1k
+Rsel8b 0 sel8b 1k
+
+* VS AND VCM LOADS OF THE SECOND COPY
+XCS2 vs2 0 cap_cmim w=45u l=45u $ sampling array, 3.1 pF
+Cw_VS2 vs2 0 200f $ 1 mm to the array at 0.2 fF/um
+XTOPS2 vcm2 0 cap_cmim w=47u l=47u $ sampling top plate through its reset switch
+XTOPD2 vcm2 0 cap_cmim w=47u l=47u $ DAC top plate through its reset switch
+
+* PREAMP OF THE SECOND COPY
+Xpre2 vdd2 0 vcm2 vcm2 outp2 outn2 pbias2 dt_preamp
 
 * RUNNING STATE
 * The nodeset steers the operating point into the running state, which is the
@@ -58,7 +71,7 @@ XT19 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u
 .nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.65
 
 .control
-save i(vground)
+save i(vground) i(vground2)
 op
 let value = i(vground)/9
 set running = "$&value"
@@ -91,6 +104,19 @@ foreach edge 1e-6 100e-6
   echo ramp of $edge s: settle time $&settle us
   if settle > $worst
     set worst = "$&settle"
+  end
+
+  * the copy that starts from the dead state, timed from zero
+  let dead_unit = i(vground2)/9
+  let dead_bad = abs(dead_unit/$running - 1) gt 0.01
+  let dead_settle = vecmax(time*dead_bad)*1e6
+  if dead_bad[length(dead_bad)-1] > 0
+    echo dead state: the unit current did not reach the running current
+    let dead_settle = 60
+  end
+  echo dead state: settle time $&dead_settle us
+  if dead_settle > $worst
+    set worst = "$&dead_settle"
   end
 end
 

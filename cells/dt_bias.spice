@@ -51,21 +51,37 @@ XT0 ST NCAS VDD VDD sg13_lv_pmos w=0.15u l=10u $ weakest single pMOS
 XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.15u l=10u $ half a unit's W/L
 XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
 
-* VG AND VCM
-* Twelve equal rppd segments of 100 kOhm, so VG = 10/12 VDD (VDD - 0.2 V at
-* 1.2 V) and VCM = VDD/4 at every corner and temperature.
-XD0 VDD D1 VSS rppd w=0.5u l=194u $ 100 kOhm, 1 uA in the string at 1.2 V
-XD1 D1 VG VSS rppd w=0.5u l=194u
-XD2 VG D3 VSS rppd w=0.5u l=194u
-XD3 D3 D4 VSS rppd w=0.5u l=194u
-XD4 D4 D5 VSS rppd w=0.5u l=194u
-XD5 D5 D6 VSS rppd w=0.5u l=194u
-XD6 D6 D7 VSS rppd w=0.5u l=194u
-XD7 D7 D8 VSS rppd w=0.5u l=194u
-XD8 D8 VCM VSS rppd w=0.5u l=194u
-XD9 VCM D10 VSS rppd w=0.5u l=194u
-XD10 D10 D11 VSS rppd w=0.5u l=194u
-XD11 D11 VSS VSS rppd w=0.5u l=194u
+* VG
+* Twelve equal rppd segments of 100 kOhm, so VG = 10/12 VDD (VDD - 0.2 V at 1.2 V).
+* VG has a string of its own. Sharing one with VCM let every top-plate reset kick
+* VG through the string, and VS then drifted by millivolts during the hold.
+XG0 VDD G1 VSS rppd w=0.5u l=194u $ 100 kOhm, 1 uA in the string at 1.2 V
+XG1 G1 VG VSS rppd w=0.5u l=194u
+XG2 VG G3 VSS rppd w=0.5u l=194u
+XG3 G3 G4 VSS rppd w=0.5u l=194u
+XG4 G4 G5 VSS rppd w=0.5u l=194u
+XG5 G5 G6 VSS rppd w=0.5u l=194u
+XG6 G6 G7 VSS rppd w=0.5u l=194u
+XG7 G7 G8 VSS rppd w=0.5u l=194u
+XG8 G8 G9 VSS rppd w=0.5u l=194u
+XG9 G9 G10 VSS rppd w=0.5u l=194u
+XG10 G10 G11 VSS rppd w=0.5u l=194u
+XG11 G11 VSS VSS rppd w=0.5u l=194u
+
+* VCM
+* VCM = VDD/4 from a string of the same segments.
+XV0 VDD V1 VSS rppd w=0.5u l=194u
+XV1 V1 V2 VSS rppd w=0.5u l=194u
+XV2 V2 V3 VSS rppd w=0.5u l=194u
+XV3 V3 V4 VSS rppd w=0.5u l=194u
+XV4 V4 V5 VSS rppd w=0.5u l=194u
+XV5 V5 V6 VSS rppd w=0.5u l=194u
+XV6 V6 V7 VSS rppd w=0.5u l=194u
+XV7 V7 V8 VSS rppd w=0.5u l=194u
+XV8 V8 VCM VSS rppd w=0.5u l=194u
+XV9 VCM V10 VSS rppd w=0.5u l=194u
+XV10 V10 V11 VSS rppd w=0.5u l=194u
+XV11 V11 VSS VSS rppd w=0.5u l=194u
 
 * DECOUPLING
 * VCM sees 225 kOhm. About 5.5 pF holds the kick of both top-plate resets
@@ -77,3 +93,4 @@ XCV2 VCM VSS cap_cmim w=30u l=30u
 XCV3 VCM VSS cap_cmim w=30u l=30u
 
 .ends dt_bias
+

@@ -69,12 +69,13 @@ let t_start = t_valid - 21 * 500e-9
 meas tran idd avg i(vdd) from=$&t_start to=$&t_valid
 
 let step_v = vs_sample - vs_step
+let step_mv = step_v * 1000
 let ideal = 1024 * step_v / vref_pin
 let error_lsb = code - ideal
 let current_ua = -idd * 1e6
 let temp_c = step_v / (8.617333e-5 * ln(8)) - 273.15
 echo "code = $&code"
-echo "step_mv = $&{step_v * 1000}"
+echo "step_mv = $&step_mv"
 echo "code_error_lsb = $&error_lsb"
 echo "supply_current_ua = $&current_ua"
 echo "implied_temp_c = $&temp_c"

@@ -1,0 +1,79 @@
+* dartherm channel, supply droop from 1.32 to 1.08 V between two conversions at DEM pointer 0
+.include $ROOT/cells/dt_comparator.spice
+.include $ROOT/cells/dt_channel.spice
+
+* SUPPLIES AND REFERENCE
+* The channel runs at 1.1 VDD, then at 0.9 VDD. The logic stays on its own 1.2 V supply.
+VDD vdd_source 0 pwl(0 {1.1*vdd} 11.5u {1.1*vdd} 12.5u {0.9*vdd})
+RDD vdd_source vdd 1
+VDIG vdig 0 {vdd}
+VREFSRC vref_source 0 {vref}
+RREF vref_source vref 50
+CREF vref 0 100p
+
+* CLOCK AND CONTROL INPUTS
+VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
+RCLK clk_source clk 50
+VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
+* The logic idles through the supply step and starts the second conversion at 15 us.
+VRUN run 0 pwl(0 0 400n 0 401n {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd})
+VLOW low 0 0
+
+* LOGIC
+* Single thresholds at VDD/2: a band between in_low and in_high gives an unknown state, which Icarus counts as an extra clock edge.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=500p t_fall=500p
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_sar.vvp"]
+
+ain [clk rstn run vdig low low low low dec] [dclk drstn drun dfix dsel3 dsel2 dsel1 dsel0 ddec] to_logic
+asar [dclk drstn drun dfix dsel3 dsel2 dsel1 dsel0 ddec]
++ [dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 drst dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlclk
++  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] sar
+aout [dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 drst dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlclk]
++ [sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lclk] to_analog
+acode [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
+
+* CHANNEL
+Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 lclk dec dt_channel
+
+.control
+save v(vdd) v(vdig) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xchannel.vs) v(rst) v(d9)
+tran 2n 26.2u
+
+let half = 0.6
+let high_code = -1
+let low_code = -1
+foreach edge 1 2
+  let t_valid = -1
+  meas tran t_valid when v(valid)=$&half rise=$edge
+  if t_valid < 0
+    echo "error: conversion $edge did not finish"
+    quit 1
+  end
+
+  * code bits settle with code_valid, so they are read 100 ns later
+  let t_read = t_valid + 100e-9
+  let code = 0
+  let weight = 512
+  foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    meas tran level find v($bit) at=$&t_read
+    if level > half
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  if $edge = 1
+    let high_code = code
+  else
+    let low_code = code
+  end
+end
+
+meas tran supply_high find v(vdd) at=5u
+meas tran supply_low find v(vdd) at=20u
+let shift = low_code - high_code
+echo "code_high_supply = $&high_code"
+echo "code_low_supply = $&low_code"
+echo "code_shift_lsb = $&shift"
+.endc
+.end

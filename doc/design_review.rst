@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of the channel was reviewed before circuit work by reviewers who had only the specification and the plan. They worked cases by hand, and each finding below was taken into the plan. A second round of cases was read against the plan later. This table keeps each finding, how severe it is, the fix, and the test or run that covers it. Where the part that covers it is not built yet, the entry says so, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - MSF at an inversion level of 0.05 at 8I and 125 C (fast corner) bends the step away from UT ln 8 by a term in the square root of IC, which leaves about 1.07 C after the two-point trim at -40 C.
+     - high
+     - MSF sized for an inversion level at 8I of 0.007 or less at the fast corner.
+     - The gm/ID table entry for MSF at the fast corner (``dartherm/tables/gmid_nmos_ff.csv``, see the sizing note in ``cells/dt_sensor.spice``). The model's follower-step term is still to come with the model.
+   * - 2
+     - Systematic terms with the same sign in every part were added in quadrature, so the error budget read 1.2 C where the sum is 2.05 to 2.3 C.
+     - high
+     - Systematic terms add at each temperature and supply point, random terms as a root sum of squares, against a target of 1.6 C.
+     - Still to come with the model, which prints each term at each of the eight points.
+   * - 3
+     - A worst-over-grid error figure passes a part whose true 3 sigma is 2.25 C and fails one of 1.8 C.
+     - high
+     - Eight rows of signed error at fixed points, each judged as mean plus or minus 3 sigma, with reading and trim-point noise drawn per sample.
+     - The locked rows ``trim_error_*``. Still to come with the model, with a test on a synthetic population of known 3 sigma.
+   * - 4
+     - A single MIM plate of 2^k unit areas is not binary because of the perimeter term, so codes 510, 511 and 639 go missing.
+     - high
+     - Both arrays are built from separate unit instances, 2^k for bit k. The model is to read the weights from the netlist.
+     - ``make dac-transfer`` across codes 511/512 and 639/640, and a two-seed check that each unit draws its own mismatch.
+   * - 5
+     - 100 um2 unit sinks give 1.35 to 1.55 % of ratio error at the slow corner once the current factor and the fixed W offset are counted.
+     - high
+     - Each unit sized at the slow corner for 0.7 % (3 sigma) from all three terms, in series devices of 10 um or less.
+     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C.
+   * - 6
+     - A preamp with about 40 fF of latch load integrates to 180 uV of input noise at 125 C.
+     - high
+     - MIM load of about 0.25 pF on each preamp output. The figure is the integrated output noise over the gain squared.
+     - The ``preamp_noise`` row at every corner at 125 C (an estimate from .noise).
+   * - 7
+     - With 0.25 pF loads and a 10 uA tail, recovery from 25 mV the other way takes 87 to 106 ns at slow, so a latch clocked at 100 ns can decide wrongly.
+     - medium
+     - A larger preamp tail for a time constant near 8 ns at slow.
+     - The ``decision_time`` row at every corner, both polarities.
+   * - 8
+     - At ss, 1.08 V and -40 C the sink, its cascode and the steering switch need more than the VS that was planned, and nothing ran at ss, 1.08 V and 125 C.
+     - medium
+     - VG = VDD - 0.2 V, VS at 8I of 0.45 V or more at both slow conditions, MSF deeper in weak inversion.
+     - ``make sensor-op`` at ss, 1.08 V, at 125 C and at -40 C, which prints VDS - VDSAT of each unit, its cascode and MSF. The ``ratio_error`` row at 125 C.
+   * - 9
+     - A conversion returns the floor of its threshold, so a trim on exact thresholds leaves -0.27 C everywhere, and a 1 LSB search offset at 30 C becomes 1.1 C at -40 C.
+     - medium
+     - A trim point is the 50 % threshold minus 0.5 LSB, and the test mode compares at the same time and after the same hold as the last SAR bit.
+     - Still to come with the test mode and trim procedure (``trim_search`` row and a test on a synthetic comparator).
+   * - 10
+     - The trim search ran at each corner's own temperature and supply instead of at the trim points.
+     - medium
+     - The row runs at 30 and 100 C and 1.2 V.
+     - The locked row ``trim_search``. Still to come with the trim procedure.
+   * - B1
+     - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
+     - high
+     - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
+     - The ``bias_startup`` row at every corner at -40 and 125 C, and the planted fault ``dead_startup``, which must fail it.

@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 
-.PHONY: setup rtl conversion test check signoff tables plots dac-transfer sensor-op clean
+.PHONY: setup rtl conversion test check signoff tables plots dac-transfer junction-op sensor-op clean
 
 setup: $(VENV)/.installed rtl
 
@@ -42,6 +42,11 @@ plots: setup
 # RUNS OUTSIDE CI
 dac-transfer: setup
 	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt
+	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 1
+	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 2
+
+junction-op: setup
+	$(PY) -m dartherm.deck benches/junction_op.sp --corner tt
 
 sensor-op: setup
 	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp 125

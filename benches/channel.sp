@@ -13,7 +13,9 @@ CREF vref 0 100p
 VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 RCLK clk_source clk 50
 VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
-VRUN run 0 pwl(0 0 400n 0 401n {vdd})
+* The logic idles with the plates on VCM until 15 us, so the first conversion starts from settled bias nodes
+* and not from the operating point, which the bridges solve with unknown logic levels.
+VRUN run 0 pwl(0 0 15u 0 15.001u {vdd})
 VLOW low 0 0
 
 * LOGIC
@@ -35,7 +37,7 @@ Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3
 
 .control
 save v(vdd) v(xchannel.vs) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 2n 12u
+tran 2n 26.2u
 
 * sentinels: a measure that finds no event leaves them at -1
 let t_valid = -1

@@ -56,6 +56,8 @@ foreach state i 8i
   echo vs_$state = $&value
   let value = @n.xdut.xmsf.nsg13_lv_nmos[vds] - @n.xdut.xmsf.nsg13_lv_nmos[vdss]
   echo msf_margin_$state = $&value
+  let value = @n.xdut.xmsf.nsg13_lv_nmos[ids] * 1e6
+  echo msf_current_{$state}_ua = $&value
   foreach unit 0 1 2 3 4 5 6 7 8
     let value = v(xdut.xu{$unit}.sink) - @n.xdut.xu{$unit}.xs0.nsg13_lv_nmos[vdss]
     echo sink{$unit}_margin_$state = $&value

@@ -4,7 +4,7 @@
 
 * SUPPLIES AND REFERENCE
 * The channel runs at 1.1 VDD, then at 0.9 VDD. The logic stays on its own 1.2 V supply.
-VDD vdd_source 0 pwl(0 {1.1*vdd} 11.5u {1.1*vdd} 12.5u {0.9*vdd})
+VDD vdd_source 0 pwl(0 {1.1*vdd} 26u {1.1*vdd} 27u {0.9*vdd})
 RDD vdd_source vdd 1
 VDIG vdig 0 {vdd}
 VREFSRC vref_source 0 {vref}
@@ -15,8 +15,9 @@ CREF vref 0 100p
 VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 RCLK clk_source clk 50
 VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
-* The logic idles through the supply step and starts the second conversion at 15 us.
-VRUN run 0 pwl(0 0 400n 0 401n {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd})
+* The logic idles until 15 us so the first conversion starts from settled bias nodes. It idles again
+* through the supply step and starts the second conversion 18 us after it, once VG and VCM have settled.
+VRUN run 0 pwl(0 0 15u 0 15.001u {vdd} 24u {vdd} 24.001u 0 45u 0 45.001u {vdd})
 VLOW low 0 0
 
 * LOGIC
@@ -38,7 +39,7 @@ Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3
 
 .control
 save v(vdd) v(vdig) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xchannel.vs) v(rst) v(d9)
-tran 2n 26.2u
+tran 2n 56.2u
 
 let half = 0.6
 let high_code = -1
@@ -69,8 +70,8 @@ foreach edge 1 2
   end
 end
 
-meas tran supply_high find v(vdd) at=5u
-meas tran supply_low find v(vdd) at=20u
+meas tran supply_high find v(vdd) at=20u
+meas tran supply_low find v(vdd) at=50u
 let shift = low_code - high_code
 echo "code_high_supply = $&high_code"
 echo "code_low_supply = $&low_code"

@@ -36,8 +36,8 @@ XD DUMP SELP CAS VDD sg13_lv_pmos w=2u l=0.2u $ copy of XV
 .subckt dt_sensor VDD VSS VG NBIAS NCAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 VS
 
 * FOLLOWERS
-XMSF VDD VG VS VSS sg13_lv_nmos w=1200u l=1u ng=120 $ IC at 8I 0.004 at tt, 0.0065 at fast
-XDUMP VDD VG DUMP VSS sg13_lv_nmos w=1200u l=1u ng=120 $ copy of XMSF
+XMSF VDD VG VS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ IC at 8I 0.0039 at tt (4 uA), 0.0066 at fast (7.3 uA), gm/ID 31.6 at tt
+XDUMP VDD VG DUMP VSS sg13_lv_nmos w=1320u l=1u ng=132 $ copy of XMSF
 
 * UNITS
 XU0 VDD VSS NBIAS NCAS SEL0 VS DUMP dt_sensor_unit

@@ -36,7 +36,7 @@ def figures(log):
 
 def run(deck_path, corner, vdd=None, temp=None, mismatch=False, seed=1, folder=None):
     name = Path(deck_path).stem
-    tag = f"{corner}_{vdd or 'nom'}v_{temp if temp is not None else 'nom'}c"
+    tag = f"{corner}_{vdd or 'nom'}v_{temp if temp is not None else 'nom'}c" + (f"_seed{seed}" if mismatch else "")
     folder = kit.prepare(folder or ROOT / "build" / "runs" / f"{name}_{tag}")
     (folder / "run.sp").write_text(compose(deck_path, corner, vdd, temp, mismatch, seed))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -53,9 +53,11 @@ def main():
     parser.add_argument("--corner", default="tt", choices=list(kit.CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--seed", type=int, help="mismatch sample; without it the run has no mismatch")
     args = parser.parse_args()
     try:
-        found, folder = run(args.deck, args.corner, args.vdd, args.temp)
+        found, folder = run(args.deck, args.corner, args.vdd, args.temp,
+                            mismatch=args.seed is not None, seed=args.seed or 1)
     except RuntimeError as failure:
         print(failure, file=sys.stderr)
         return 1

@@ -15,6 +15,7 @@ from dartherm import kit
 LENGTHS_UM = [0.13, 0.5, 1.0, 2.0, 5.0, 10.0]
 WIDTH_UM = 10.0
 VDS = 0.6
+VGS_START = -0.2
 VGS_STEP = 0.01
 BOLTZMANN_OVER_Q = 8.617333e-5
 TABLES = Path(__file__).resolve().parent / "tables"
@@ -33,7 +34,7 @@ def deck(corner, device):
         saves += [f"{inner}[ids]", f"{inner}[gm]", f"{inner}[gds]", f"{inner}[vdss]"]
     lines.append(".control")
     lines.append("save " + " ".join(saves))
-    lines.append(f"dc VG 0 {sign * 1.2} {sign * VGS_STEP}")
+    lines.append(f"dc VG {sign * VGS_START} {sign * 1.2} {sign * VGS_STEP}")
     lines.append("wrdata sweep.txt " + " ".join(saves))
     lines.append(".endc")
     lines.append(".end")
@@ -48,7 +49,7 @@ def run(corner, device, folder):
     if result.returncode != 0 or not data_file.exists():
         raise RuntimeError(f"ngspice failed for {device} at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     data = np.loadtxt(data_file)
-    vgs = np.abs(data[:, 0])
+    vgs = data[:, 0] * (1 if device == "nmos" else -1)
     columns = data[:, 1::2]
     if columns.shape[1] != 4 * len(LENGTHS_UM):
         raise RuntimeError(f"unexpected sweep columns for {device} at {corner}: {columns.shape}")
@@ -93,10 +94,28 @@ def write(corner, device, rows, slopes):
     return path
 
 
+def lookup(device, process, length, id_per_w):
+    """Inversion level of a device at a current density (uA/um), read from a committed table."""
+    path = TABLES / f"gmid_{device}_{process}.csv"
+    data = np.genfromtxt(path, delimiter=",", skip_header=3)
+    rows = data[data[:, 0] == length]
+    if rows.size == 0:
+        raise ValueError(f"{path.name} has no rows at L = {length} um")
+    if not rows[0, 2] <= id_per_w <= rows[-1, 2]:
+        raise ValueError(f"{id_per_w} uA/um lies outside the table at L = {length} um")
+    return float(np.interp(np.log(id_per_w), np.log(rows[:, 2]), rows[:, 6]))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=list(kit.CORNERS), action="append")
+    parser.add_argument("--lookup", nargs=4, metavar=("DEVICE", "PROCESS", "L_UM", "ID_PER_W_UA_PER_UM"),
+                        help="print the inversion level from the committed tables instead of making them")
     args = parser.parse_args()
+    if args.lookup:
+        device, process, length, density = args.lookup
+        print(f"ic = {lookup(device, process, float(length), float(density)):.4g}")
+        return
     TABLES.mkdir(exist_ok=True)
     with tempfile.TemporaryDirectory() as scratch:
         for corner in args.corner or list(kit.CORNERS):

@@ -82,7 +82,10 @@ module dt_sar (
                     end
                 end
 
+                // The plates are reset only from the second sample cycle. By then VS and the DAC are back at
+                // their sampling levels, so both plates return close to VCM and barely kick it.
                 SAMPLE: begin
+                    top_rst <= 1'b1;
                     if (count == SAMPLE_CYCLES - 1) begin
                         phase   <= STEP;
                         count   <= '0;
@@ -122,7 +125,6 @@ module dt_sar (
                         end
                         active  <= next_pointer(active);
                         sel     <= one_hot(next_pointer(active));
-                        top_rst <= 1'b1;
                         dac     <= '1;
                         count   <= '0;
                         if (run)

@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 
-.PHONY: setup rtl conversion test check signoff tables plots dac-transfer junction-op sensor-op clean
+.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op sensor-op clean
 
 setup: $(VENV)/.installed rtl
 
@@ -44,6 +44,10 @@ dac-transfer: setup
 	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt
 	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 1
 	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 2
+
+droop: setup
+	$(PY) -m dartherm.deck benches/droop.sp --corner tt
+	$(PY) -m dartherm.deck benches/droop.sp --corner fast
 
 junction-op: setup
 	$(PY) -m dartherm.deck benches/junction_op.sp --corner tt

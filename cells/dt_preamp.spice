@@ -36,22 +36,42 @@ XT29 TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
 
 * INPUT PAIR
 * Bulk is tied to the common source to keep VCM + VSG + tail VDSAT near 0.95 V at slow.
-XP1 OUTN INP TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6  $ 0.1 uA/um, IC 0.22, gm/ID 26 at tt
-XP2 OUTN INP TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
-XN1 OUTP INN TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
-XN2 OUTP INN TAIL TAIL sg13_lv_pmos w=75u l=0.5u ng=6
+* The gate current is mostly overlap tunneling, so it scales with W and barely with L. W is kept as
+* small as the 125 C noise limit allows, because a smaller W L raises the flicker noise and a
+* higher current density lowers gm/ID.
+XP1 OUTN INP TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6  $ 0.125 uA/um, IC 0.29, gm/ID 25.5 at tt
+XP2 OUTN INP TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6
+XN1 OUTP INN TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6
+XN2 OUTP INN TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6
+
+* LEAKAGE DUMMIES
+* Each input also drives an idle pMOS whose source, drain and bulk sit on the output of the same
+* sign. Its gate current falls as that output rises, which cancels most of the differential gate
+* current of the pair while the top plates hold a large difference. The width balances the
+* residue between fast at 125 C (under) and tt at 125 C (over).
+XDP1 OUTP INP OUTP OUTP sg13_lv_pmos w=100u l=0.13u ng=20  $ off, 6 pS/um of gate leak at fast 125 C, 1 fF/um
+XDP2 OUTP INP OUTP OUTP sg13_lv_pmos w=100u l=0.13u ng=20
+XDN1 OUTN INN OUTN OUTN sg13_lv_pmos w=100u l=0.13u ng=20
+XDN2 OUTN INN OUTN OUTN sg13_lv_pmos w=100u l=0.13u ng=20
+
+* NEUTRALIZING CAPACITORS
+* The dummies couple each output back to its own floating plate, which is positive feedback and
+* slows the recovery. A MIM capacitor from the opposite output cancels most of it and leaks nothing.
+* MINUS is on the plate, as in dt_cdac.
+XKP OUTN INP cap_cmim w=9.1u l=9.1u  $ 126 fF
+XKN OUTP INN cap_cmim w=9.1u l=9.1u
 
 * LOADS
 * The output sits at 0.22 V at 27 C. The tail current from dt_bias is PTAT, and at fast and 125 C
-* the output rises to 0.35 V while VCM + VSG is only 0.54 V, so a higher level would push the pair
-* into triode there.
+* the output rises to 0.40 V while the common source is only at 0.55 V, so a higher level would push
+* the pair into triode there.
 XRP1 OUTP MIDP VSS rppd w=1u l=28.2u  $ 7.3 kOhm, 14.7 kOhm with its twin
 XRP2 MIDP VSS VSS rppd w=1u l=28.2u
 XRN1 OUTN MIDN VSS rppd w=1u l=28.2u
 XRN2 MIDN VSS VSS rppd w=1u l=28.2u
 
 * OUTPUT CAPACITORS
-XCP OUTP VSS cap_cmim w=20u l=20u  $ 0.6 pF, 9 ns with the load at tt
-XCN OUTN VSS cap_cmim w=20u l=20u
+XCP OUTP VSS cap_cmim w=14.7u l=14.7u  $ 0.33 pF, 0.7 pF with the dummies, XKN and the latch as before
+XCN OUTN VSS cap_cmim w=14.7u l=14.7u
 
 .ends dt_preamp

@@ -49,3 +49,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - With PLUS of 1024 cap_cmim units on a floating top plate, the kit's 55 mOhm plate resistors made ngspice lose charge by roundoff, tens of uV in 6 us. MINUS now faces the floating plate and the drift is below 0.1 uV.
 - A single minimum reset switch leaked 32 pA at ff and 125 C with VCM at 0.2 V. The reset switch is now a stack of three, which leaks 0.6 pA at VCM of 0.3 V. VCM must stay at 0.3 V or more when hot.
+
+## Hold droop from the preamp's gate current
+
+- Seen: with the preamp as the load, the two floating top plates drifted apart by 306 uV (3.5 LSB) over 6 us at ff, 1.32 V and 125 C, with 57 mV between them. The DAC alone drifted by 2 uV.
+- Cause: gate tunnelling current of the thin-oxide input pair, 155 pA into the conducting side against 10 pA into the other. In this PDK the pMOS gate current is mostly overlap tunnelling, so it scales with W and barely with L. A short, wide pair (30u/0.13u) still left 35 pA of difference and raised the noise to 119 uV, because its flicker noise alone reached 84 uV.
+- Fix: the pair went to 120 um a side at L = 0.5 um, and each input also drives an idle pMOS whose source, drain and bulk sit on the output of the same sign. Its gate current falls as that output rises and cancels most of the difference. The dummies couple each output back to its own plate, which is positive feedback and slowed recovery at slow from 62.5 to 77.6 ns, so a 126 fF MIM capacitor from the opposite output neutralizes it. The droop at ff and 125 C is now +5 uV, and at tt +9 uV (`benches/droop.sp`).
+- The cancellation relies on both sides leaking alike, and the PDK does not model gate-leakage mismatch. Each 1 % of mismatch is about 4 uV of droop at fast.

@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 
-.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op sensor-op clean
+.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op msf-inversion sensor-op clean
 
 setup: $(VENV)/.installed rtl
 
@@ -51,6 +51,13 @@ droop: setup
 
 junction-op: setup
 	$(PY) -m dartherm.deck benches/junction_op.sp --corner tt
+
+# MSF inversion level at 8I at the fast corner, from the simulated current and the committed table
+msf-inversion: setup
+	@current=$$($(PY) -m dartherm.deck benches/sensor_op.sp --corner fast | sed -n 's/^msf_current_8i_ua = //p'); \
+	test -n "$$current" || { echo "sensor_op printed no MSF current"; exit 1; }; \
+	echo "msf_current_8i_ua = $$current"; \
+	$(PY) -m dartherm.gmid --lookup nmos ff 1 $$($(PY) -c "print($$current / 1320)")
 
 sensor-op: setup
 	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp 125

@@ -1,4 +1,3 @@
-* dartherm channel without logic
 .subckt dt_channel VDD VSS VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 RST
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LCLK DEC
 

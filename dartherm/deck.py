@@ -1,9 +1,3 @@
-"""Run a bench deck outside signoff, at a corner and a crossing of its own.
-
-Used for the runs that stay out of CI (DAC transfer, sensor operating point).
-The deck is written like a signoff deck: no model libraries and no leaf cells.
-"""
-
 import argparse
 import re
 import subprocess

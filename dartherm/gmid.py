@@ -1,8 +1,3 @@
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners.
-
-Run as `python3 -m dartherm.gmid`. Writes dartherm/tables/gmid_{nmos,pmos}_{tt,ss,ff}.csv, named by process.
-"""
-
 import argparse
 import subprocess
 import tempfile

@@ -1,5 +1,3 @@
-"""Model-library header for decks run outside signoff."""
-
 import os
 import shutil
 from pathlib import Path

@@ -1,9 +1,3 @@
-"""Plot one conversion at typical: VS, the two top plates and the code.
-
-Runs benches/channel.sp through dartherm.deck with a few more nodes saved, and
-writes doc/plots/conversion.png.
-"""
-
 import sys
 from pathlib import Path
 
@@ -53,6 +47,11 @@ def main():
     lower.plot(time_us, 8 * latch / latch.max() + tops.min() * 1e3 - 12, color="gray", lw=0.8, label="latch clock")
     lower.set_ylabel("top plates (mV)")
     lower.set_xlabel("time (us)")
+    # the bench idles for 15 us before the conversion, so only the last 21 cycles are shown
+    lower.set_xlim(time_us[-1] - 11.5, time_us[-1])
+    window = time_us > time_us[-1] - 11.5
+    upper.set_ylim(vs[window].min() - 0.05, vs[window].max() + 0.02)
+    lower.set_ylim(tops[window].min() * 1e3 - 15, max(topd[window].max(), tops[window].max()) * 1e3 + 10)
     lower.legend(loc="upper right", fontsize=8)
     upper.set_title(
         f"One conversion, tt, 1.2 V, 27 C: code {figures['code']:.0f}, step {figures['step_mv']:.2f} mV, "

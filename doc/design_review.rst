@@ -16,7 +16,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - MSF at an inversion level of 0.05 at 8I and 125 C (fast corner) bends the step away from UT ln 8 by a term in the square root of IC, which leaves about 1.07 C after the two-point trim at -40 C.
      - high
      - MSF sized for an inversion level at 8I of 0.007 or less at the fast corner.
-     - The gm/ID table entry for MSF at the fast corner (``dartherm/tables/gmid_nmos_ff.csv``, see the sizing note in ``cells/dt_sensor.spice``). The model's follower-step term is still to come with the model.
+     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.27 uA) and looks it up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0066. The model's follower-step term is still to come with the model.
    * - 2
      - Systematic terms with the same sign in every part were added in quadrature, so the error budget read 1.2 C where the sum is 2.05 to 2.3 C.
      - high
@@ -31,27 +31,27 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - A single MIM plate of 2^k unit areas is not binary because of the perimeter term, so codes 510, 511 and 639 go missing.
      - high
      - Both arrays are built from separate unit instances, 2^k for bit k. The model is to read the weights from the netlist.
-     - ``make dac-transfer`` across codes 511/512 and 639/640, and a two-seed check that each unit draws its own mismatch.
+     - ``make dac-transfer`` at tt gave steps of 1.001 LSB at 511/512 and 0.998 LSB at 639/640, and every measured step lay between 0.998 and 1.007 LSB. The same run with mismatch seeds 1 and 2 gave 0.93 and 0.63 LSB at 511/512, so the units draw their own mismatch. The model's weights from the netlist are still to come.
    * - 5
      - 100 um2 unit sinks give 1.35 to 1.55 % of ratio error at the slow corner once the current factor and the fixed W offset are counted.
      - high
      - Each unit sized at the slow corner for 0.7 % (3 sigma) from all three terms, in series devices of 10 um or less.
-     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C.
+     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C. The worst 3 sigma bound was 0.61 % at slow and -40 C in the first whole ``signoff run``.
    * - 6
      - A preamp with about 40 fF of latch load integrates to 180 uV of input noise at 125 C.
      - high
      - MIM load of about 0.25 pF on each preamp output. The figure is the integrated output noise over the gain squared.
-     - The ``preamp_noise`` row at every corner at 125 C (an estimate from .noise).
+     - The ``preamp_noise`` row at every corner at 125 C, an estimate from .noise on the schematic. It read 65.5, 66.1 and 69.8 uV at tt, slow and fast. The drawn comparator is still to come.
    * - 7
      - With 0.25 pF loads and a 10 uA tail, recovery from 25 mV the other way takes 87 to 106 ns at slow, so a latch clocked at 100 ns can decide wrongly.
      - medium
      - A larger preamp tail for a time constant near 8 ns at slow.
-     - The ``decision_time`` row at every corner, both polarities.
+     - The ``decision_time`` row at every corner, both polarities. It read 101.4, 102.4 and 101.1 ns at tt, slow and fast on the schematic.
    * - 8
      - At ss, 1.08 V and -40 C the sink, its cascode and the steering switch need more than the VS that was planned, and nothing ran at ss, 1.08 V and 125 C.
      - medium
      - VG = VDD - 0.2 V, VS at 8I of 0.45 V or more at both slow conditions, MSF deeper in weak inversion.
-     - ``make sensor-op`` at ss, 1.08 V, at 125 C and at -40 C, which prints VDS - VDSAT of each unit, its cascode and MSF. The ``ratio_error`` row at 125 C.
+     - ``make sensor-op`` at ss, 1.08 V, at 125 C and at -40 C, which prints VDS - VDSAT of each unit, its cascode and MSF. VS at 8I was 0.815 V at 125 C and 0.655 V at -40 C. The smallest margins were 54 mV for MSF in the I state at 125 C and 57 mV for the bottom sink device at -40 C. The ``ratio_error`` row runs at 125 C too.
    * - 9
      - A conversion returns the floor of its threshold, so a trim on exact thresholds leaves -0.27 C everywhere, and a 1 LSB search offset at 30 C becomes 1.1 C at -40 C.
      - medium
@@ -66,4 +66,4 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
      - high
      - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
-     - The ``bias_startup`` row at every corner at -40 and 125 C, and the planted fault ``dead_startup``, which must fail it.
+     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 10.3 us at slow and 125 C), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.

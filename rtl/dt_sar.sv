@@ -36,9 +36,13 @@ module dt_sar (
     logic        fire;
 
     // POINTER CHOICE
+    logic [3:0] held;             // dem_sel, with an out-of-range unit read as 0
+
+    assign held = (dem_sel < UNITS) ? dem_sel : 4'd0;
+
     function automatic logic [3:0] next_pointer(input logic [3:0] current);
         if (dem_fix)
-            return (dem_sel < UNITS) ? dem_sel : 4'd0;
+            return held;
         return (current == UNITS - 1) ? 4'd0 : current + 4'd1;
     endfunction
 
@@ -73,9 +77,12 @@ module dt_sar (
                     top_rst <= 1'b1;
                     dac     <= '1;
                     fire    <= 1'b0;
-                    if (dem_fix)
-                        active <= next_pointer(active);
-                    sel <= one_hot(dem_fix ? next_pointer(active) : active);
+                    if (dem_fix) begin
+                        active <= held;
+                        sel    <= one_hot(held);
+                    end else begin
+                        sel <= one_hot(active);
+                    end
                     if (run) begin
                         phase <= SAMPLE;
                         count <= '0;
@@ -145,7 +152,7 @@ module dt_sar (
     end
 
     // LATCH CLOCK
-    // Enabled while the clock is high and gated by its low half, so the AND never glitches.
+    // fire changes only at a rising edge, while the inverted clock is low, so the AND cannot glitch.
     assign latch_clk = fire & ~clk;
 
 endmodule

@@ -22,7 +22,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icar
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make tables` (the gm/ID tables in `dartherm/tables/`), `make plots`, and two runs outside CI, `make dac-transfer` and `make sensor-op`.
+Other targets are `make tables` (the gm/ID tables in `dartherm/tables/`), `make plots`, and the runs outside CI listed under Results.
 
 ## Results
 
@@ -59,7 +59,7 @@ Runs outside CI, each recorded once at typical unless stated:
 
 `doc/plots/conversion.png` shows one conversion at typical, made by `make plots`.
 
-The plan's budgets moved in three places while the blocks were sized. The preamp tail is 30 uA, not 20 uA, and its output sits at 0.22 V with a gain of about 5.7, because the noise row at 125 C needed the current. Each preamp input also carries gate-leakage dummies and a neutralizing capacitor, which add about 0.24 pF to each top plate. The bias draws 6.6 uA, because VG and VCM have separate strings. The supply current at typical stays within its limit.
+The plan's budgets moved in three places while the blocks were sized. The preamp tail is 30 uA, not 20 uA, and its output sits at 0.22 V with a gain of about 5.7, because the noise row at 125 C needed the current. Each preamp input also carries gate-leakage dummies and a neutralizing capacitor, which add about 0.24 pF to each top plate. VG and VCM have separate resistor strings, so the bias carries a second 1.2 MOhm string, which adds 1 uA at 1.2 V. The supply current at typical stays within its limit.
 
 ## Layout of the repository
 

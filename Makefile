@@ -40,28 +40,32 @@ plots: setup
 	$(PY) -m dartherm.plot_conversion
 
 # RUNS OUTSIDE CI
+# Each run has its own folder, so that two can go at once.
+RUNS := benches/runs.toml
+SIM := signoff sim $(RUNS)
+
 dac-transfer: setup
-	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt
-	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 1
-	$(PY) -m dartherm.deck benches/dac_transfer.sp --corner tt --seed 2
+	$(SIM) dac_transfer --corner tt --out build/runs/dac_transfer
+	$(SIM) dac_transfer --corner tt --samples 2 --out build/runs/dac_transfer_mismatch
 
 droop: setup
-	$(PY) -m dartherm.deck benches/droop.sp --corner tt
-	$(PY) -m dartherm.deck benches/droop.sp --corner fast
+	$(SIM) droop --corner tt,fast,fast_low --out build/runs/droop
 
 junction-op: setup
-	$(PY) -m dartherm.deck benches/junction_op.sp --corner tt
-
-# MSF inversion level at 8I at the fast corner, from the simulated current and the committed table
-msf-inversion: setup
-	@current=$$($(PY) -m dartherm.deck benches/sensor_op.sp --corner fast | sed -n 's/^msf_current_8i_ua = //p'); \
-	test -n "$$current" || { echo "sensor_op printed no MSF current"; exit 1; }; \
-	echo "msf_current_8i_ua = $$current"; \
-	$(PY) -m dartherm.gmid --lookup nmos ff 1 $$($(PY) -c "print($$current / 1320)")
+	$(SIM) junction_op --corner tt --out build/runs/junction_op
 
 sensor-op: setup
-	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp 125
-	$(PY) -m dartherm.deck benches/sensor_op.sp --corner slow --vdd 1.08 --temp -40
+	$(SIM) sensor_op --corner slow,fast_low --at temp=-40,125 --out build/runs/sensor_op
+
+# MSF inversion level at 8I at the fast corner, from the simulated current, the drawn size and the committed table
+msf-inversion: setup
+	$(SIM) sensor_op --corner fast --out build/runs/msf_inversion
+	@current=$$(sed -n 's/^msf_current_8i_ua = //p' build/runs/msf_inversion/spec/sensor_op/fast/run.log); \
+	size=$$(sed -n 's/^XMSF .* w=\([0-9.]*\)u l=\([0-9.]*\)u.*/\1 \2/p' cells/dt_sensor.spice); \
+	test -n "$$current" || { echo "sensor_op printed no MSF current"; exit 1; }; \
+	test -n "$$size" || { echo "no MSF size in cells/dt_sensor.spice"; exit 1; }; \
+	set -- $$size; echo "msf_current_8i_ua = $$current, W = $$1 um, L = $$2 um"; \
+	$(PY) -m dartherm.gmid --lookup nmos ff $$2 $$($(PY) -c "print($$current / $$1)")
 
 clean:
 	rm -rf build

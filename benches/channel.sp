@@ -23,7 +23,7 @@ VDIG vdig 0 {vdd}
 .include $ROOT/benches/channel_logic.inc
 
 .control
-save v(vdd) v(xchannel.vs) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+save v(vdd) v(xchannel.vs) v(xchannel.topd) v(xchannel.tops) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 tran 2n 26.2u
 
 * sentinels: a measure that finds no event leaves them at -1
@@ -53,6 +53,38 @@ foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
   let weight = weight / 2
 end
 
+* TOP-PLATE LSB AND RESIDUE
+* The MSB step of TOPD is read before the latch fires in that cycle. The residue is read 50 ns
+* before code_valid, while the DAC still holds the final code.
+let t_msb = -1
+let topd_before = -1
+let topd_after = -1
+let topd_end = -1
+let tops_end = -1
+meas tran t_msb when v(d9)=$&half fall=1
+if t_msb < 0
+  echo "error: the MSB trial was not found"
+  quit 1
+end
+let t_before = t_msb - 20e-9
+let t_after = t_msb + 200e-9
+let t_end = t_valid - 50e-9
+meas tran topd_before find v(xchannel.topd) at=$&t_before
+meas tran topd_after find v(xchannel.topd) at=$&t_after
+meas tran topd_end find v(xchannel.topd) at=$&t_end
+meas tran tops_end find v(xchannel.tops) at=$&t_end
+if topd_before < 0 | topd_after < 0 | topd_end < 0 | tops_end < 0
+  echo "error: a top-plate level was not found"
+  quit 1
+end
+let lsb_top = (topd_before - topd_after) / 512
+if lsb_top < 10e-6 | lsb_top > 200e-6
+  echo "error: the MSB step gives a top-plate LSB of $&lsb_top V"
+  quit 1
+end
+let residue_lsb = (topd_end - tops_end) / lsb_top
+let fractional = code + residue_lsb
+
 * one conversion is 21 clock cycles ending at code_valid
 let t_start = t_valid - 21 * 500e-9
 meas tran idd avg i(vdd) from=$&t_start to=$&t_valid
@@ -61,11 +93,16 @@ let step_v = vs_sample - vs_step
 let step_mv = step_v * 1000
 let ideal = 1024 * step_v / vref_pin
 let error_lsb = code - ideal
+let fractional_error = fractional - ideal
+let lsb_top_uv = lsb_top * 1e6
 let current_ua = -idd * 1e6
 let temp_c = step_v / (8.617333e-5 * ln(8)) - 273.15
 echo "code = $&code"
 echo "step_mv = $&step_mv"
+echo "fractional_code = $&fractional"
+echo "top_plate_lsb_uv = $&lsb_top_uv"
 echo "code_error_lsb = $&error_lsb"
+echo "fractional_error_lsb = $&fractional_error"
 echo "supply_current_ua = $&current_ua"
 echo "implied_temp_c = $&temp_c"
 .endc

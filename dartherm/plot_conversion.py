@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,33 +9,51 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from dartherm import deck
-
 ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "plot"
 NODES = ["v(xchannel.vs)", "v(xchannel.topd)", "v(xchannel.tops)", "v(lclk)", "v(rst)"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-def plotting_deck(folder):
+def plotting_deck():
+    """The channel deck with the plotted nodes written out, as the bench channel_plot of benches/runs.toml."""
     text = (ROOT / "benches" / "channel.sp").read_text()
     marker = "\n.endc"
-    if marker not in text:
-        raise RuntimeError("benches/channel.sp has no .endc")
-    lines = text.replace("\nsave ", "\nsave " + " ".join(NODES) + " ", 1)
-    lines = lines.replace(marker, "\nwrdata waves.txt " + " ".join(NODES) + marker, 1)
-    path = Path(folder) / "channel_plot.sp"
+    if marker not in text or "\nsave " not in text:
+        raise RuntimeError("benches/channel.sp has no save line or no .endc")
+    text = text.replace("\nsave ", "\nsave " + " ".join(NODES) + " ", 1)
+    text = text.replace(marker, "\nwrdata waves.txt " + " ".join(NODES) + marker, 1)
+    path = FOLDER / "channel_plot.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lines)
+    path.write_text(text)
     return path
 
 
+def figures(log, names):
+    """The named figures that a deck echoed as 'name = value'. A missing or unreadable one is an error."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("the channel run printed no " + ", ".join(missing))
+    return found
+
+
 def main():
-    folder = ROOT / "build" / "runs" / "plot_conversion"
-    figures, folder = deck.run(plotting_deck(folder), "tt", folder=folder)
-    for name in ("code", "step_mv", "code_error_lsb"):
-        if name not in figures:
-            print(f"the channel run printed no {name}", file=sys.stderr)
-            return 1
-    data = np.loadtxt(folder / "waves.txt")
+    plotting_deck()
+    out = FOLDER / "run"
+    command = ["signoff", "sim", "benches/runs.toml", "channel_plot", "--corner", "tt", "--out", str(out)]
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        return 1
+    runs = list((out / "spec" / "channel_plot").glob("*/run.log"))
+    if len(runs) != 1:
+        print(f"expected one channel_plot run under {out}, found {len(runs)}", file=sys.stderr)
+        return 1
+    values = figures(runs[0].read_text(), ["code", "step_mv", "fractional_error_lsb"])
+    data = np.loadtxt(runs[0].parent / "waves.txt")
     time_us = data[:, 0] * 1e6
     vs, topd, tops, latch, reset = (data[:, 2 * k + 1] for k in range(len(NODES)))
 
@@ -54,8 +74,8 @@ def main():
     lower.set_ylim(tops[window].min() * 1e3 - 15, max(topd[window].max(), tops[window].max()) * 1e3 + 10)
     lower.legend(loc="upper right", fontsize=8)
     upper.set_title(
-        f"One conversion, tt, 1.2 V, 27 C: code {figures['code']:.0f}, step {figures['step_mv']:.2f} mV, "
-        f"error {figures['code_error_lsb']:+.2f} LSB",
+        f"One conversion, tt, 1.2 V, 27 C: code {values['code']:.0f}, step {values['step_mv']:.2f} mV, "
+        f"fractional error {values['fractional_error_lsb']:+.2f} LSB",
         fontsize=9,
     )
     figure.tight_layout()

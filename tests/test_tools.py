@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dartherm import deck, gmid, kit
+from dartherm import gmid, kit, plot_conversion
 
 
 def ekv_curve(slope, specific, thermal_voltage=0.02585):
@@ -54,30 +54,20 @@ def test_unknown_corner_fails():
         kit.header("nokit")
 
 
-def test_figures_read_only_clean_lines():
+def test_plot_figures_read_named_lines():
     log = "\n".join([
         "step_mv = 53.82",
         "code = 551",
         "tpd                 =  5.811880e-11 targ=  1.1e-09",
         "Error: measure  t1  when(WHEN) : out of interval",
-        "  vs_sample = -4.5e-01",
+        "  fractional_error_lsb = -4.5e-01",
     ])
-    found = deck.figures(log)
-    assert found == {"step_mv": 53.82, "code": 551.0, "vs_sample": -0.45}
+    found = plot_conversion.figures(log, ["code", "step_mv", "fractional_error_lsb"])
+    assert found == {"code": 551.0, "step_mv": 53.82, "fractional_error_lsb": -0.45}
 
 
-def test_garbled_figure_fails():
+def test_plot_figures_missing_or_garbled_fail():
     with pytest.raises(ValueError):
-        deck.figures("step_mv = 53.82\ncode = 5.3.2\n")
-
-
-def test_compose_puts_header_after_title(monkeypatch, tmp_path):
-    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    bench = tmp_path / "bench.sp"
-    bench.write_text("* a bench\n.include $ROOT/cells/dt_channel.spice\nV1 a 0 1\n.end\n")
-    text = deck.compose(bench, "tt").splitlines()
-    assert text[0] == "* a bench"
-    assert text[1].startswith(".lib ")
-    assert any(line.endswith("cells/dt_bias.spice") for line in text)
-    assert "$ROOT" not in "\n".join(text)
+        plot_conversion.figures("step_mv = 53.82\n", ["code", "step_mv"])
+    with pytest.raises(ValueError):
+        plot_conversion.figures("step_mv = 53.82\ncode = 5.3.2\n", ["code", "step_mv"])

@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 
-.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op msf-inversion sensor-op clean
+.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op msf-inversion sensor-op corners crossings clean
 
 setup: $(VENV)/.installed rtl
 
@@ -56,6 +56,16 @@ junction-op: setup
 
 sensor-op: setup
 	$(SIM) sensor_op --corner slow,fast_low --at temp=-40,125 --out build/runs/sensor_op
+
+# Whole channel at the corners the rows do not reach, and every block's shortest bench at the crossings
+corners: setup
+	$(SIM) channel --corner slow,fast --at temp=-40,125 -j 4 --out build/runs/corners
+	$(SIM) channel --corner fast_low --out build/runs/corners_fast_low
+
+CROSSINGS := slow,fast_low,fast_devices_slow_passives,slow_devices_fast_passives
+
+crossings: setup
+	$(SIM) startup sensor_op droop noise decision --corner $(CROSSINGS) -j 4 --out build/runs/crossings
 
 # MSF inversion level at 8I at the fast corner, from the simulated current, the drawn size and the committed table
 msf-inversion: setup

@@ -67,3 +67,28 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - high
      - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
      - The ``bias_startup`` row at every corner at -40 and 125 C (worst 10.3 us at slow and 125 C), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
+   * - 14
+     - ``.ci/run`` stopped when Icarus Verilog was missing instead of installing it.
+     - low
+     - ``.ci/run`` installs make, Icarus Verilog and Python's venv and pip from Debian when they are missing, and stops with a plain message for what no package gives (ngspice with its Icarus co-simulation library, KLayout, the kit and ``signoff``).
+     - ``.ci/run`` in a fresh clone with an empty ``HOME``.
+   * - 15
+     - The decks outside CI ran through the project's own header, runner and figure parser, beside ``signoff sim``.
+     - low
+     - The runner is gone. Every deck runs through ``signoff sim``, the decks that no row judges from ``benches/runs.toml``, a configuration outside ``signoff/`` that includes the main one and adds the crossing corners. A kit header stays only for the gm/ID tables. The ``msf-inversion`` target reads the MSF size from the cell.
+     - The Makefile targets ``dac-transfer``, ``droop``, ``junction-op``, ``sensor-op``, ``msf-inversion``, ``plots``.
+   * - 19
+     - The SAR logic carries a partial sum through IDLE, so a sum after ``run`` falls and rises holds a stale code.
+     - medium
+     - Still to come with the test mode: the sum is cleared when a sequence starts.
+     - Still to come: a case of the logic bench.
+   * - 20
+     - The logic samples 4.5 us after ``run`` rises, while the bias settles in up to 10.3 us.
+     - medium
+     - Still to come: a settle count after reset, 20 us or more, before the first sample.
+     - Still to come: a case of the logic bench and a channel run from a supply ramp.
+   * - 21
+     - ``code_error_lsb`` is referred to VS of the same transient, so a displacement of VS at the sampling instant reads zero.
+     - low
+     - Still to come: ``model_agreement`` compares the code with the model's code from block simulations at DC.
+     - Still to come: the ``model_agreement`` row.

@@ -3,8 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: setup rtl conversion test check signoff tables plots dac-transfer droop junction-op msf-inversion sensor-op clean
+.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots dac-transfer droop junction-op msf-inversion sensor-op clean
 
 setup: $(VENV)/.installed rtl
 
@@ -27,10 +28,20 @@ conversion: setup
 test: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# LAYOUT
+layout: setup
+	$(PY) layout/comparator.py
+
+layout-plots: layout
+	mkdir -p doc/plots
+	for cell in dt_preamp dt_latch; do \
+	  klayout -zz -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd lyp=$(LYP) -rd out=doc/plots/$$cell.png -rd width=800 || exit 1; \
+	done
 
 # GENERATED FILES
 tables: setup

@@ -231,7 +231,7 @@ def preamp():
         for k in range(PAIR_NG + 1):
             mos.tap(k, tail_y if k % 2 == 0 else drain_y)
         gate_y = mos.gate("bottom")
-        # Each gate drops to its track from the finger farthest from the leakage dummies' stubs.
+        # XP gates drop at their outer fingers, clear of the XDN gates that rise past the INP track.
         outer = name in ("XP1", "XN2")
         x_gate = mos.finger(0) if outer else mos.finger(PAIR_NG - 1)
         track = inp_y if name.startswith("XP") else inn_y
@@ -402,7 +402,8 @@ def preamp():
 # of OA and OB, XA and XB and the other pairs are equal by construction. It also spares the
 # cross-coupled nets a crossing: OA leaves the left half on the track at +2.1 and carries on in the
 # right half as that half's copy of the OB gate track. A mirrored layout needs a crossing there,
-# and the StrongARM resolves 60 uV at the preamp's input only if OA and OB match to a few aF.
+# and one left the extracted latch alone 2.3 mV off centre (ss, 1.08 V, -40 C), where the decision
+# bench at slow gives it 0.17 mV.
 # Tracks by role, in um from the centre of the channel. OA and XA keep away from the SR latch's
 # nets, whose state would otherwise reach them through the wiring.
 TRACKS = {"o": 2.1, "x": 1.5, "r": 0.9, "sr": 0.3, "sr_other": -0.3, "mid": -0.9, "other": -2.1}

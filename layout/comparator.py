@@ -199,6 +199,8 @@ def preamp():
     d = Drawing("dt_preamp")
     gap = 1.0                                   # activ to activ in a row
     trunk = {"in": 18.0, "out": 19.0, "vss": 20.0}
+    if 1.6 + max(NEUTRAL_SIDE, OUTPUT_SIDE) + 0.6 > trunk["out"] - 0.95 or LOAD_L / 2 + 0.43 > trunk["in"] - 1.0:
+        raise SystemExit("the capacitors or loads reach the trunks: move the trunks out")
 
     # INPUT PAIR, common centroid with dummies at the ends
     finger_w = PAIR_W / PAIR_NG

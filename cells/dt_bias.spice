@@ -69,28 +69,28 @@ XG10 G10 G11 VSS rppd w=0.5u l=194u
 XG11 G11 VSS VSS rppd w=0.5u l=194u
 
 * VCM
-* VCM = VDD/4 from a string of the same segments.
-XV0 VDD V1 VSS rppd w=0.5u l=194u
-XV1 V1 V2 VSS rppd w=0.5u l=194u
-XV2 V2 V3 VSS rppd w=0.5u l=194u
-XV3 V3 V4 VSS rppd w=0.5u l=194u
-XV4 V4 V5 VSS rppd w=0.5u l=194u
-XV5 V5 V6 VSS rppd w=0.5u l=194u
-XV6 V6 V7 VSS rppd w=0.5u l=194u
-XV7 V7 V8 VSS rppd w=0.5u l=194u
-XV8 V8 VCM VSS rppd w=0.5u l=194u
-XV9 VCM V10 VSS rppd w=0.5u l=194u
-XV10 V10 V11 VSS rppd w=0.5u l=194u
-XV11 V11 VSS VSS rppd w=0.5u l=194u
+* A copy of the core current into five segments of the core resistor, so VCM is five times the
+* voltage across XR1. It is referred to ground and rises with temperature like the follower step
+* and the preamp output, and the resistor corners cancel. benches/preamp_op.sp gives 0.19 V at
+* slow and -40 C, 0.27 V at tt and 27 C, and 0.36 to 0.51 V at 125 C over corners and supplies.
+XP6 VCM PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copy of XP1, 1.0 uA at tt
+XV0 VCM V1 VSS rppd w=0.5u l=105u
+XV1 V1 V2 VSS rppd w=0.5u l=105u
+XV2 V2 V3 VSS rppd w=0.5u l=105u
+XV3 V3 V4 VSS rppd w=0.5u l=105u
+XV4 V4 VSS VSS rppd w=0.5u l=105u
 
 * DECOUPLING
-* VCM sees 225 kOhm. About 5.5 pF holds the kick of both top-plate resets
-* (2 x 3.3 pF) and recovers in 1.2 us.
 XCG VG VSS cap_cmim w=26u l=26u $ 1.0 pF
-XCV0 VCM VSS cap_cmim w=30u l=30u
-XCV1 VCM VSS cap_cmim w=30u l=30u
-XCV2 VCM VSS cap_cmim w=30u l=30u
-XCV3 VCM VSS cap_cmim w=30u l=30u
+* VCM sees 270 kOhm at tt, and with both plates on it through the reset it settles with about
+* 2.6 us. The unit steering kicks PBIAS by half a millivolt, which moves VCM by about 0.5 mV during
+* the hold, so the plates kick it back by as much when the reset closes. In the channel deck at tt,
+* run on to the second conversion, VCM is 21 uV off one cycle after the reset closes and moves
+* 1.2 uV/us at the sampling edge (126 uV and 24 uV/us at slow). MINUS faces VCM, as on the top
+* plates in dt_cdac, because the kit's plate resistor in series with PLUS on a high-impedance node
+* lets ngspice drift from roundoff.
+XCV0 VSS VCM cap_cmim w=30u l=30u $ 1.4 pF each
+XCV1 VSS VCM cap_cmim w=30u l=30u
 
 .ends dt_bias
 

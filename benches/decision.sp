@@ -2,7 +2,8 @@
 
 .include $ROOT/cells/dt_comparator.spice
 
-.param vcm = 0.3
+* The control block sets the input common mode from dt_bias before the transient.
+.param common = 0.3
 .param large = 25m
 .param small = 60u
 
@@ -12,10 +13,10 @@ XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
 
 * INPUT STEPS
 * Both polarities run in one transient, -25 mV to +60 uV at 500 ns and +25 mV to -60 uV at 1500 ns.
-VSP SP 0 PWL(0 {vcm-large/2} 500n {vcm-large/2} 501n {vcm+small/2} 1000n {vcm+small/2}
-+ 1001n {vcm+large/2} 1500n {vcm+large/2} 1501n {vcm-small/2})
-VSN SN 0 PWL(0 {vcm+large/2} 500n {vcm+large/2} 501n {vcm-small/2} 1000n {vcm-small/2}
-+ 1001n {vcm-large/2} 1500n {vcm-large/2} 1501n {vcm+small/2})
+VSP SP 0 PWL(0 {common-large/2} 500n {common-large/2} 501n {common+small/2} 1000n {common+small/2}
++ 1001n {common+large/2} 1500n {common+large/2} 1501n {common-small/2})
+VSN SN 0 PWL(0 {common+large/2} 500n {common+large/2} 501n {common-small/2} 1000n {common-small/2}
++ 1001n {common-large/2} 1500n {common-large/2} 1501n {common+small/2})
 
 * TOP PLATES
 RSP SP INP 1k
@@ -30,6 +31,25 @@ VCLK CLKS 0 PULSE(0 {vdd} 100n 1n 1n 249n 500n)
 XDUT VDD 0 INP INN PBIAS CLK DEC dt_comparator
 
 .control
+* DECISION COMMON MODE
+* While the SAR decides, both plates sit near VCM minus alpha times the follower step UT ln 8
+* at the run's temperature. alpha is the top-plate attenuation, the array over the array plus
+* the top-plate parasitics and the comparator input, from the plate sum in benches/droop.sp
+* (0.932 at tt, 0.937 at slow, 0.917 at fast and fast_low).
+let alpha = 0.92
+op
+let vcm = v(vcm)
+if vcm < 0.1
+  echo "error: dt_bias gives no VCM"
+  quit 1
+end
+let step = 8.617333e-5*($temp + 273.15)*ln(8)
+let common = vcm - alpha*step
+let decision_cm_mv = common*1e3
+echo "decision_cm_mv = $&decision_cm_mv"
+alterparam common = $&common
+reset
+
 save v(dec) v(vdd)
 tran 0.1n 1800n
 

@@ -1,15 +1,14 @@
-* dartherm preamp input noise from .noise
-
-.param vcm = 0.3
+* dartherm preamp input noise from .noise at the decision common mode
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
 XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
 
 * INPUTS
-* The source resistors are noiseless so that only the preamp and its load are counted.
-VINP SP 0 DC {vcm} AC 1
-VINN SN 0 DC {vcm}
+* The top plates stand in as 3.3 pF each behind 1 kOhm. The source resistors are noiseless so that
+* only the preamp and its load are counted. The control block sets the dc level.
+VINP SP 0 DC 0.3 AC 1
+VINN SN 0 DC 0.3
 RSP SP INP 1k noisy=0
 RSN SN INN 1k noisy=0
 XCP INP 0 cap_cmim w=46.9u l=46.9u
@@ -22,6 +21,25 @@ XLATCH VDD 0 OUTP OUTN CLK DEC dt_latch
 VCLK CLK 0 0
 
 .control
+* DECISION COMMON MODE
+* While the SAR decides, both plates sit near VCM minus alpha times the follower step UT ln 8
+* at the run's temperature. alpha is the top-plate attenuation, the array over the array plus
+* the top-plate parasitics and the comparator input, from the plate sum in benches/droop.sp
+* (0.932 at tt, 0.937 at slow, 0.917 at fast and fast_low).
+let alpha = 0.92
+op
+let vcm = v(vcm)
+if vcm < 0.1
+  echo "error: dt_bias gives no VCM"
+  quit 1
+end
+let step = 8.617333e-5*($temp + 273.15)*ln(8)
+let common = vcm - alpha*step
+alter VINP dc = common
+alter VINN dc = common
+let decision_cm_mv = common*1e3
+echo "decision_cm_mv = $&decision_cm_mv"
+
 * Keep the KLU solver off, because it breaks .noise.
 noise v(OUTP,OUTN) VINP dec 20 1 10G
 setplot noise1

@@ -47,31 +47,34 @@ XN2 OUTP INN TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6
 * LEAKAGE DUMMIES
 * Each input also drives an idle pMOS whose source, drain and bulk sit on the output of the same
 * sign. Its gate current falls as that output rises, which cancels most of the differential gate
-* current of the pair while the top plates hold a large difference. The width balances the
-* residue between fast at 125 C (under) and tt at 125 C (over).
-XDP1 OUTP INP OUTP OUTP sg13_lv_pmos w=100u l=0.13u ng=20  $ off, 6 pS/um of gate leak at fast 125 C, 1 fF/um
-XDP2 OUTP INP OUTP OUTP sg13_lv_pmos w=100u l=0.13u ng=20
-XDN1 OUTN INN OUTN OUTN sg13_lv_pmos w=100u l=0.13u ng=20
-XDN2 OUTN INN OUTN OUTN sg13_lv_pmos w=100u l=0.13u ng=20
+* current of the pair while the top plates hold a large difference. The balance moves with the
+* input common mode, so the width is set at the plate levels that dt_bias gives during the hold
+* (TOPD at VCM, TOPS one attenuated step below). benches/droop.sp then reads -8.8 uV at tt,
+* 1.9 uV at fast and -1.2 uV at fast_low (1.08 V, 125 C) over 6 us.
+XDP1 OUTP INP OUTP OUTP sg13_lv_pmos w=56u l=0.13u ng=14  $ off, 6 pS/um of gate leak at fast 125 C, 1 fF/um
+XDP2 OUTP INP OUTP OUTP sg13_lv_pmos w=56u l=0.13u ng=14
+XDN1 OUTN INN OUTN OUTN sg13_lv_pmos w=56u l=0.13u ng=14
+XDN2 OUTN INN OUTN OUTN sg13_lv_pmos w=56u l=0.13u ng=14
 
 * NEUTRALIZING CAPACITORS
 * The dummies couple each output back to its own floating plate, which is positive feedback and
 * slows the recovery. A MIM capacitor from the opposite output cancels most of it and leaks nothing.
 * MINUS is on the plate, as in dt_cdac.
-XKP OUTN INP cap_cmim w=9.1u l=9.1u  $ 126 fF
-XKN OUTP INN cap_cmim w=9.1u l=9.1u
+XKP OUTN INP cap_cmim w=6.8u l=6.8u  $ 70 fF, scaled with the dummies
+XKN OUTP INN cap_cmim w=6.8u l=6.8u
 
 * LOADS
 * The output sits at 0.22 V at 27 C. The tail current from dt_bias is PTAT, and at fast and 125 C
-* the output rises to 0.40 V while the common source is only at 0.55 V, so a higher level would push
-* the pair into triode there.
+* the output rises to 0.40 V. The pair stays saturated there only because the decision common mode
+* from dt_bias rises with temperature (0.42 V at fast, 125 C), so a higher level would push the
+* pair into triode.
 XRP1 OUTP MIDP VSS rppd w=1u l=28.2u  $ 7.3 kOhm, 14.7 kOhm with its twin
 XRP2 MIDP VSS VSS rppd w=1u l=28.2u
 XRN1 OUTN MIDN VSS rppd w=1u l=28.2u
 XRN2 MIDN VSS VSS rppd w=1u l=28.2u
 
 * OUTPUT CAPACITORS
-XCP OUTP VSS cap_cmim w=14.7u l=14.7u  $ 0.33 pF, 0.7 pF with the dummies, XKN and the latch as before
+XCP OUTP VSS cap_cmim w=14.7u l=14.7u  $ 0.33 pF, 0.66 pF with the dummies, XKN and the latch (from the 16 MHz pole of an .ac run at tt)
 XCN OUTN VSS cap_cmim w=14.7u l=14.7u
 
 .ends dt_preamp

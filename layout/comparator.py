@@ -16,8 +16,8 @@ PCELLS = ROOT / "build" / "layout" / "pcells"
 TAIL_W, TAIL_L, TAIL_UNITS = 2.0, 2.0, 30     # unit tail devices, drawn as fingers
 TAIL_ROWS = 3                                  # tail devices of TAIL_UNITS / TAIL_ROWS fingers each
 PAIR_W, PAIR_L, PAIR_NG = 60.0, 0.5, 6         # XP1, XP2, XN1, XN2
-LEAK_W, LEAK_L, LEAK_NG = 100.0, 0.13, 20      # XDP1, XDP2, XDN1, XDN2
-NEUTRAL_SIDE = 9.1                             # XKP, XKN
+LEAK_W, LEAK_L, LEAK_NG = 56.0, 0.13, 14       # XDP1, XDP2, XDN1, XDN2
+NEUTRAL_SIDE = 6.8                             # XKP, XKN
 OUTPUT_SIDE = 14.7                             # XCP, XCN
 LOAD_W, LOAD_L = 1.0, 28.2                     # XRP1, XRP2, XRN1, XRN2
 

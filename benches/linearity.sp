@@ -1,0 +1,85 @@
+dartherm follower step of dt_sensor with dt_bias over temperature and supply
+
+* SUPPLY AND CELLS
+Vsup vdd 0 {vdd}
+Xbias vdd 0 nbias ncas pbias vg vcm dt_bias
+Xdut vdd 0 vg nbias ncas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vs dt_sensor
+
+* SELECT DRIVERS
+Vsel0 drive0 0 0
+Rsel0 drive0 sel0 1k
+Vsel1 drive1 0 0
+Rsel1 drive1 sel1 1k
+Vsel2 drive2 0 0
+Rsel2 drive2 sel2 1k
+Vsel3 drive3 0 0
+Rsel3 drive3 sel3 1k
+Vsel4 drive4 0 0
+Rsel4 drive4 sel4 1k
+Vsel5 drive5 0 0
+Rsel5 drive5 sel5 1k
+Vsel6 drive6 0 0
+Rsel6 drive6 sel6 1k
+Vsel7 drive7 0 0
+Rsel7 drive7 sel7 1k
+Vsel8 drive8 0 0
+Rsel8 drive8 sel8 1k
+
+* VS LOAD
+XCS vs 0 cap_cmim w=45u l=45u $ sampling array, 3.1 pF
+Cw_VS vs 0 200f $ 1 mm to the array at 0.2 fF/um
+
+* RUNNING STATE
+.nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.85 v(vg)=0.7
+
+* SWEEPS
+* Each supply gets one temperature sweep in each state, unit 0 alone (I) and
+* units 1 to 8 (8I). A dc sweep of temp was checked once against operating
+* points at -40 and 100 C (sensor_op, tt), and VS agreed to 1 uV.
+.control
+save v(vs) @n.xdut.xmsf.nsg13_lv_nmos[ids]
+set failed = 0
+foreach supply 108 120 132
+  let level = $supply / 100
+  alter vsup dc = $&level
+  foreach state i 8i
+    if $state eq i
+      alter vsel0 dc = $&level
+      foreach unit 1 2 3 4 5 6 7 8
+        alter vsel{$unit} dc = 0
+      end
+    else
+      alter vsel0 dc = 0
+      foreach unit 1 2 3 4 5 6 7 8
+        alter vsel{$unit} dc = $&level
+      end
+    end
+    dc temp -40 125 5
+    set plot_{$supply}_{$state} = $curplot
+    if $state eq i
+      set single = $curplot
+    end
+  end
+
+  * a dead bias or a starved unit shows in the follower current
+  let current = {$single}.@n.xdut.xmsf.nsg13_lv_nmos[ids]
+  let ratio = @n.xdut.xmsf.nsg13_lv_nmos[ids] / current
+  if vecmin(current) < 0.1e-6 or vecmax(current) > 2e-6 or vecmin(ratio) < 7.5 or vecmax(ratio) > 8.5
+    echo error: follower current out of range at $&level V
+    set failed = 1
+  end
+end
+
+* STEPS
+let step_108 = {$plot_108_i}.v(vs) - {$plot_108_8i}.v(vs)
+let step_120 = {$plot_120_i}.v(vs) - {$plot_120_8i}.v(vs)
+let step_132 = {$plot_132_i}.v(vs) - {$plot_132_8i}.v(vs)
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt step_108 step_120 step_132
+if $failed > 0
+  quit 1
+end
+.endc
+
+.end

@@ -68,7 +68,7 @@ Xpre2 vdd2 0 vcm2 vcm2 outp2 outn2 pbias2 dt_preamp
 * RUNNING STATE
 * The nodeset steers the operating point into the running state, which is the
 * reference for the transients. These start with the supply at 0 V, so from rest.
-.nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.65
+.nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.85 v(vg)=0.7
 
 .control
 save i(vground) i(vground2)

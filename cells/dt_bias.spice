@@ -15,32 +15,43 @@ XS4 D G N4 VSS sg13_lv_nmos w=1.6u l=10u
 * CORE
 * Beta multiplier in weak inversion with XM2 eight times XM1. PBIAS is the
 * gate of XP1, a 2u/2u pMOS with its source on VDD, which carries 1.0 uA at tt.
+* XM2C holds the drain of XM2 at VG - VGS instead of at PBIAS, which follows
+* VDD. Without it the core current follows the supply, and so does every
+* ground-referenced level below.
 XP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ IC 4.9, gm/ID 11.6
 XP2 NG PBIAS VDD VDD sg13_lv_pmos w=1u l=2u $ half branch, 0.55 uA
 XM1 NG NG VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ IC 0.03, gm/ID 31
-XM2 PBIAS NG NDEG VSS sg13_lv_nmos w=320u l=2u ng=32 $ IC 0.007, gm/ID 32
-XR1 NDEG VSS VSS rppd w=0.5u l=105u $ 54 kOhm sets 1.0 uA at tt
+XM2 M2D NG NDEG VSS sg13_lv_nmos w=320u l=2u ng=32 $ IC 0.007, gm/ID 32
+XM2C PBIAS VG M2D VSS sg13_lv_nmos w=1u l=1u $ cascode, IC 1.3, gm/ID 18
+XR1 NDEG VSS VSS rppd w=0.5u l=88u $ 45 kOhm sets 1.0 uA at tt
 
 * NBIAS AND NCAS
-* XRS lifts the cascode gates 0.18 V above NBIAS, which holds the sink drains
-* about 0.12 V above their VDSAT at tt. The master takes 3 uA so that NBIAS,
-* loaded by about 30 pF of unit gates, settles within 12 us after power-up.
-XP3 NCAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copies of XP1, 3 uA together
-XP4 NCAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-XP5 NCAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-XRS NCAS NBIAS VSS rppd w=0.5u l=117u $ 60 kOhm
-XK0 VSS NBIAS MD0 dt_bias_stack
-XK1 VSS NBIAS MD1 dt_bias_stack
-XK2 VSS NBIAS MD2 dt_bias_stack
-XK3 VSS NBIAS MD3 dt_bias_stack
-XK4 VSS NBIAS MD4 dt_bias_stack
-XK5 VSS NBIAS MD5 dt_bias_stack
-XC0 NBIAS NCAS MD0 VSS sg13_lv_nmos w=2u l=1u $ same cascode as a unit, gm/ID 25
-XC1 NBIAS NCAS MD1 VSS sg13_lv_nmos w=2u l=1u
-XC2 NBIAS NCAS MD2 VSS sg13_lv_nmos w=2u l=1u
-XC3 NBIAS NCAS MD3 VSS sg13_lv_nmos w=2u l=1u
-XC4 NBIAS NCAS MD4 VSS sg13_lv_nmos w=2u l=1u
-XC5 NBIAS NCAS MD5 VSS sg13_lv_nmos w=2u l=1u
+* Eight stacks take 4 uA so that NBIAS, loaded by about 30 pF of unit gates,
+* settles within 12 us after power-up. XP3 gives 2.7 uA, and the VG and NCAS
+* branches return their 1 uA and 0.5 uA into NBIAS as well. Those two reach
+* NBIAS only once VG and NCAS are up, so XP3 carries most of the charge.
+XP3 NBIAS PBIAS VDD VDD sg13_lv_pmos w=27u l=10u ng=3 $ 2.7 x W/L of XP1, long for supply rejection, IC 5.1
+XK0 VSS NBIAS NBIAS dt_bias_stack
+XK1 VSS NBIAS NBIAS dt_bias_stack
+XK2 VSS NBIAS NBIAS dt_bias_stack
+XK3 VSS NBIAS NBIAS dt_bias_stack
+XK4 VSS NBIAS NBIAS dt_bias_stack
+XK5 VSS NBIAS NBIAS dt_bias_stack
+XK6 VSS NBIAS NBIAS dt_bias_stack
+XK7 VSS NBIAS NBIAS dt_bias_stack
+
+* NCAS is the gate of the follower's cascode. XRC runs at four times that
+* cascode's 8I density, so the follower's drain sits 0.5 uA x XRD + n UT ln 4
+* above VS in both states, about 5 UT at every corner. NCAS comes within 0.2 V
+* of VDD when hot at 1.08 V, so its source XP5 runs at IC 0.1 from a diode of
+* its own instead of at the IC 4.9 of a PBIAS mirror. XKN and XP5 take the
+* same current, because NBIAS feeds itself through them and a larger share
+* slows its start-up.
+XKN VSS NBIAS PL dt_bias_stack
+XPD PL PL VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ IC 0.10 at 0.5 uA, gm/ID 30
+XP5 NCAS PL VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ copy of XPD
+XRC NCAS NCAS RD VSS sg13_lv_nmos w=20u l=1u ng=2 $ XMC at 4x its 8I density, IC 0.032, gm/ID 31
+XRD RD NBIAS VSS rppd w=0.5u l=272u $ 140 kOhm
 
 * START-UP
 * The core has a zero-current state at -40 C. While NCAS and NBIAS are low,
@@ -52,21 +63,13 @@ XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.15u l=10u $ half a unit's W/L
 XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
 
 * VG
-* Twelve equal rppd segments of 100 kOhm, so VG = 10/12 VDD (VDD - 0.2 V at 1.2 V).
-* VG has a string of its own. Sharing one with VCM let every top-plate reset kick
-* VG through the string, and VS then drifted by millivolts during the hold.
-XG0 VDD G1 VSS rppd w=0.5u l=194u $ 100 kOhm, 1 uA in the string at 1.2 V
-XG1 G1 VG VSS rppd w=0.5u l=194u
-XG2 VG G3 VSS rppd w=0.5u l=194u
-XG3 G3 G4 VSS rppd w=0.5u l=194u
-XG4 G4 G5 VSS rppd w=0.5u l=194u
-XG5 G5 G6 VSS rppd w=0.5u l=194u
-XG6 G6 G7 VSS rppd w=0.5u l=194u
-XG7 G7 G8 VSS rppd w=0.5u l=194u
-XG8 G8 G9 VSS rppd w=0.5u l=194u
-XG9 G9 G10 VSS rppd w=0.5u l=194u
-XG10 G10 G11 VSS rppd w=0.5u l=194u
-XG11 G11 VSS VSS rppd w=0.5u l=194u
+* VG = NBIAS + VGS of XR, a replica of the follower at its 8I density, so VS
+* at 8I sits at NBIAS, which is ground-referenced and rises with the sinks'
+* own saturation voltage over process and temperature. Noise of the core
+* current reaches VS through NBIAS. An RC filter at VG would cut it, but it
+* also slows the settling of VS after power-up.
+XP6 VG PBIAS VDD VDD sg13_lv_pmos w=10u l=10u $ W/L of XP1, 1 uA, IC 5.1
+XR VG VG NBIAS VSS sg13_lv_nmos w=660u l=1u ng=66 $ XMSF at half its 8I density, IC 0.0019, gm/ID 32
 
 * VCM
 * VCM = VDD/4 from a string of the same segments.

@@ -34,7 +34,7 @@ Vhold hold 0 0.8
 Rhold hold vs 10
 
 * RUNNING STATE
-.nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.65
+.nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.85 v(vg)=0.7
 
 .control
 op
@@ -57,42 +57,47 @@ set level = "$&value"
 alter vhold dc = $level
 alter rhold = 10
 
-* UNITS 1 TO 8
-op
-let value = -i(vhold)
-set group = "$&value"
+* EVERY POINTER
+* Pointer p compares unit p alone with the other eight together, both with VS
+* held at the same level. Pointer 0 is the row's figure.
+foreach pointer 0 1 2 3 4 5 6 7 8
+  foreach unit 0 1 2 3 4 5 6 7 8
+    if $unit = $pointer
+      alter vsel{$unit} dc = 0
+    else
+      alter vsel{$unit} dc = $vhigh
+    end
+  end
+  op
+  let value = -i(vhold)
+  set together = "$&value"
+  foreach unit 0 1 2 3 4 5 6 7 8
+    alter vsel{$unit} dc = 0
+  end
+  op
+  let value = -i(vhold)
+  set idle = "$&value"
+  alter vsel{$pointer} dc = $vhigh
+  op
+  let value = -i(vhold)
+  set alone = "$&value"
 
-* NO UNIT
-alter vsel1 dc = 0
-alter vsel2 dc = 0
-alter vsel3 dc = 0
-alter vsel4 dc = 0
-alter vsel5 dc = 0
-alter vsel6 dc = 0
-alter vsel7 dc = 0
-alter vsel8 dc = 0
-op
-let value = -i(vhold)
-set none = "$&value"
-
-* UNIT 0
-alter vsel0 dc = $vhigh
-op
-let value = -i(vhold)
-set single = "$&value"
-
-* RESULT
-* A dead bias leaves only leakage, so a unit outside 0.1 to 5 uA fails the row.
-let unit = $single - $none
-let eight = $group - $none
-echo VS held at $level V, unit 0 carries $&unit A
-if unit < 0.1e-6 or unit > 5e-6
-  echo unit current out of range, bias not running
-  let error = 100
-else
-  let error = 100*(eight/(8*unit) - 1)
+  * A dead bias leaves only leakage, so a unit outside 0.1 to 5 uA fails the figure.
+  let unit = $alone - $idle
+  let eight = $together - $idle
+  if unit < 0.1e-6 or unit > 5e-6
+    echo pointer $pointer: unit current out of range, bias not running
+    let error = 100
+  else
+    let error = 100*(eight/(8*unit) - 1)
+  end
+  if $pointer = 0
+    echo VS held at $level V, unit 0 carries $&unit A
+    echo ratio_error_pct = $&error
+  else
+    echo ratio_error_p{$pointer}_pct = $&error
+  end
 end
-echo ratio_error_pct = $&error
 .endc
 
 .end

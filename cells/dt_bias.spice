@@ -22,8 +22,8 @@ XP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ IC 4.9, gm/ID 11.6
 XP2 NG PBIAS VDD VDD sg13_lv_pmos w=1u l=2u $ half branch, 0.55 uA
 XM1 NG NG VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ IC 0.03, gm/ID 31
 XM2 M2D NG NDEG VSS sg13_lv_nmos w=320u l=2u ng=32 $ IC 0.007, gm/ID 32
-XM2C PBIAS VG M2D VSS sg13_lv_nmos w=1u l=1u $ cascode, IC 1.3, gm/ID 18
-XR1 NDEG VSS VSS rppd w=0.5u l=88u $ 45 kOhm sets 1.0 uA at tt
+XM2C PBIAS VG M2D VSS sg13_lv_nmos w=2u l=5u $ cascode, IC 3.1, gm/ID 14
+XR1 NDEG VSS VSS rppd w=0.5u l=87u $ 45 kOhm sets 1.0 uA at tt
 
 * NBIAS AND NCAS
 * Eight stacks take 4 uA so that NBIAS, loaded by about 30 pF of unit gates,

@@ -14,7 +14,7 @@ VREF = 0.1
 # Fixed second-order correction in 1/C, common to every part and never fitted
 # per corner or part. It is fit_curvature of the linearity bench at tt, 1.2 V,
 # -40 to 125 C in 5 C steps (signoff sim benches/runs.toml linearity --corner tt).
-CURVATURE = 1.5e-6
+CURVATURE = 1.7e-6
 
 STEP_RANGE = (0.02, 0.15)
 

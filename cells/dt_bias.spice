@@ -27,10 +27,9 @@ XR1 NDEG VSS VSS rppd w=0.5u l=87u $ 45 kOhm sets 1.0 uA at tt
 
 * NBIAS AND NCAS
 * Eight stacks take 4 uA so that NBIAS, loaded by about 30 pF of unit gates,
-* settles within 12 us after power-up. XP3 gives 2.7 uA, and the VG and NCAS
-* branches return their 1 uA and 0.5 uA into NBIAS as well. Those two reach
-* NBIAS only once VG and NCAS are up, so XP3 carries most of the charge.
-XP3 NBIAS PBIAS VDD VDD sg13_lv_pmos w=27u l=10u ng=3 $ 2.7 x W/L of XP1, long for supply rejection, IC 5.1
+* settles within 12 us after power-up. XP3 gives 1.7 uA, and the VG and NCAS
+* branches return their 2 uA and 0.5 uA into NBIAS as well.
+XP3 NBIAS PBIAS VDD VDD sg13_lv_pmos w=17u l=10u ng=2 $ 1.7 x W/L of XP1, long for supply rejection, IC 5.1
 XK0 VSS NBIAS NBIAS dt_bias_stack
 XK1 VSS NBIAS NBIAS dt_bias_stack
 XK2 VSS NBIAS NBIAS dt_bias_stack
@@ -63,13 +62,16 @@ XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.15u l=10u $ half a unit's W/L
 XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
 
 * VG
-* VG = NBIAS + VGS of XR, a replica of the follower at its 8I density, so VS
-* at 8I sits at NBIAS, which is ground-referenced and rises with the sinks'
-* own saturation voltage over process and temperature. Noise of the core
-* current reaches VS through NBIAS. An RC filter at VG would cut it, but it
-* also slows the settling of VS after power-up.
-XP6 VG PBIAS VDD VDD sg13_lv_pmos w=10u l=10u $ W/L of XP1, 1 uA, IC 5.1
-XR VG VG NBIAS VSS sg13_lv_nmos w=660u l=1u ng=66 $ XMSF at half its 8I density, IC 0.0019, gm/ID 32
+* VG = NBIAS + VGS of XR, a copy of the follower at half its 8I density, so
+* VS at 8I sits just below NBIAS, which is ground-referenced and rises with
+* the sinks' own saturation voltage over process and temperature. Noise of
+* the core current reaches VS through NBIAS.
+* At each step the follower and its dump copy kick VG, and through XR the kick
+* settles with NBIAS, over microseconds. XCF holds VG against it, and XP6 runs
+* at 2 uA so that VG still charges within a few microseconds after power-up.
+XP6 VG PBIAS VDD VDD sg13_lv_pmos w=20u l=10u ng=2 $ 2 x W/L of XP1, 2 uA, IC 5.1
+XR VG VG NBIAS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ copy of XMSF at 2 uA, IC 0.0019, gm/ID 32
+XCF VG VSS cap_cmim w=82u l=82u $ 10 pF
 
 * VCM
 * VCM = VDD/4 from a string of the same segments.

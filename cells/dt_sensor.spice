@@ -41,7 +41,7 @@ XD DUMP SELN SINK VSS sg13_lv_nmos w=2u l=0.2u $ copy of XV
 * The cascode holds the follower's drain-source voltage at the same value in
 * both states and at every supply, so neither the weak-inversion drain term nor
 * the output conductance moves the step. NCAS sets that voltage (dt_bias).
-XMSF MD VG VS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ IC at 8I 0.0038 at tt (4.0 uA), gm/ID 32 at tt
+XMSF MD VG VS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ IC at 8I 0.0038 at tt (4.0 uA), 0.0069 at fast (7.6 uA), gm/ID 32 at tt
 XMC VDD NCAS MD VSS sg13_lv_nmos w=660u l=1u ng=66 $ cascode, IC 0.0076 at 8I
 XDUMP DD VG DUMP VSS sg13_lv_nmos w=1320u l=1u ng=132 $ copy of XMSF
 XDC VDD NCAS DD VSS sg13_lv_nmos w=660u l=1u ng=66 $ copy of XMC

@@ -36,7 +36,11 @@ Cw_VS vs 0 200f $ 1 mm to the array at 0.2 fF/um
 * Each supply gets one temperature sweep in each state, unit 0 alone (I) and
 * units 1 to 8 (8I). A dc sweep of temp was checked once against operating
 * points at -40 and 100 C (sensor_op, tt), and VS agreed to 1 uV.
+
+* A failed operating point falls back to a transient one, which by default
+* runs 10 us, too short for VG and NBIAS to settle, so it is given 200 us.
 .control
+optran 1 1 1 100n 200u 0
 save v(vs) @n.xdut.xmsf.nsg13_lv_nmos[ids]
 set failed = 0
 foreach supply 108 120 132

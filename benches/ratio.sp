@@ -36,7 +36,10 @@ Rhold hold vs 10
 * RUNNING STATE
 .nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.85 v(vg)=0.7
 
+* A failed operating point falls back to a transient one, which by default
+* runs 10 us, too short for VG and NBIAS to settle, so it is given 200 us.
 .control
+optran 1 1 1 100n 200u 0
 op
 let value = v(vdd)
 set vhigh = "$&value"

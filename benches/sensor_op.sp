@@ -36,7 +36,10 @@ Cw_VS vs 0 200f $ 1 mm to the array at 0.2 fF/um
 * A unit sink is a series stack, so its VDSAT is taken from the bottom device
 * (source on VSS, gate at NBIAS) and compared with the drain of the whole stack.
 * The switch figure is the drop across the conducting steering switch.
+* A failed operating point falls back to a transient one, which by default
+* runs 10 us, too short for VG and NBIAS to settle, so it is given 200 us.
 .control
+optran 1 1 1 100n 200u 0
 op
 let value = v(vdd)
 set vhigh = "$&value"

@@ -70,7 +70,10 @@ Xpre2 vdd2 0 vcm2 vcm2 outp2 outn2 pbias2 dt_preamp
 * reference for the transients. These start with the supply at 0 V, so from rest.
 .nodeset v(pbias)={vdd-0.5} v(nbias)=0.5 v(ncas)=0.85 v(vg)=0.7
 
+* A failed operating point falls back to a transient one, which by default
+* runs 10 us, too short for VG and NBIAS to settle, so it is given 200 us.
 .control
+optran 1 1 1 100n 200u 0
 save i(vground) i(vground2)
 op
 let value = i(vground)/9

@@ -1,6 +1,6 @@
 * MASTER STACK
-* Same W/L as a dt_sensor unit (0.03) at a fifth of its area. Six of them in
-* parallel take 3 uA, so each runs at the unit's current density. W is set
+* Same W/L as a dt_sensor unit (0.03) at a fifth of its area. Eight of them in
+* parallel take 4 uA, so each runs at the unit's current density. W is set
 * 0.1 um wider than the scaled value to cancel the narrow-width shift.
 .subckt dt_bias_stack VSS G D
 XS0 N1 G VSS VSS sg13_lv_nmos w=1.6u l=10u $ stack IC 20, gm/ID 6.4
@@ -27,8 +27,9 @@ XR1 NDEG VSS VSS rppd w=0.5u l=87u $ 45 kOhm sets 1.0 uA at tt
 
 * NBIAS AND NCAS
 * Eight stacks take 4 uA so that NBIAS, loaded by about 30 pF of unit gates,
-* settles within 12 us after power-up. XP3 gives 1.7 uA, and the VG and NCAS
-* branches return their 2 uA and 0.5 uA into NBIAS as well.
+* settles within 15 us after power-up (startup, every corner at -40 and
+* 125 C). XP3 gives 1.7 uA, and the VG and NCAS branches return their 2 uA
+* and 0.5 uA into NBIAS as well.
 XP3 NBIAS PBIAS VDD VDD sg13_lv_pmos w=17u l=10u ng=2 $ 1.7 x W/L of XP1, long for supply rejection, IC 5.1
 XK0 VSS NBIAS NBIAS dt_bias_stack
 XK1 VSS NBIAS NBIAS dt_bias_stack

@@ -1,4 +1,4 @@
-dartherm I:8I ratio error of dt_sensor with dt_bias at pointer 0
+dartherm I:8I ratio error of dt_sensor with dt_bias at every DEM pointer
 
 * SUPPLY AND CELLS
 Vsup vdd 0 {vdd}

@@ -56,8 +56,8 @@ XRD RD NBIAS VSS rppd w=0.5u l=272u $ 140 kOhm
 * START-UP
 * The core has a zero-current state at -40 C. While NCAS and NBIAS are low,
 * XT0 pulls ST up and XT11 pulls PBIAS down into NG. Once running, XT0 sees
-* only VDD - VNCAS and XT10 holds ST near ground. XT0 then draws 27 nA at tt
-* and up to 0.2 uA at fast and -40 C.
+* only VDD - VNCAS and XT10 holds ST near ground. XT0 then draws 8 nA at tt
+* and up to 0.12 uA at fast and -40 C.
 XT0 ST NCAS VDD VDD sg13_lv_pmos w=0.15u l=10u $ weakest single pMOS
 XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.15u l=10u $ half a unit's W/L
 XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
@@ -72,14 +72,14 @@ XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
 * at 2 uA so that VG still charges within a few microseconds after power-up.
 XP6 VG PBIAS VDD VDD sg13_lv_pmos w=20u l=10u ng=2 $ 2 x W/L of XP1, 2 uA, IC 5.1
 XR VG VG NBIAS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ copy of XMSF at 2 uA, IC 0.0019, gm/ID 32
-XCF VG VSS cap_cmim w=82u l=82u $ 10 pF
+XCF VSS VG cap_cmim w=82u l=82u $ 10 pF, MINUS on VG as on the top plates
 
 * VCM
-* A copy of the core current into five segments of the core resistor, so VCM is five times the
+* A copy of the core current into five rppd segments of 54 kOhm, so VCM is a fixed multiple of the
 * voltage across XR1. It is referred to ground and rises with temperature like the follower step
 * and the preamp output, and the resistor corners cancel. benches/preamp_op.sp gives 0.19 V at
 * slow and -40 C, 0.27 V at tt and 27 C, and 0.36 to 0.51 V at 125 C over corners and supplies.
-XP6 VCM PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copy of XP1, 1.0 uA at tt
+XP7 VCM PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copy of XP1, 1.0 uA at tt
 XV0 VCM V1 VSS rppd w=0.5u l=105u
 XV1 V1 V2 VSS rppd w=0.5u l=105u
 XV2 V2 V3 VSS rppd w=0.5u l=105u
@@ -87,7 +87,7 @@ XV3 V3 V4 VSS rppd w=0.5u l=105u
 XV4 V4 VSS VSS rppd w=0.5u l=105u
 
 * DECOUPLING
-XCG VG VSS cap_cmim w=26u l=26u $ 1.0 pF
+XCG VSS VG cap_cmim w=26u l=26u $ 1.0 pF
 * VCM sees 270 kOhm at tt, and with both plates on it through the reset it settles with about
 * 2.6 us. The unit steering kicks PBIAS by half a millivolt, which moves VCM by about 0.5 mV during
 * the hold, so the plates kick it back by as much when the reset closes. In the channel deck at tt,

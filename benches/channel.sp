@@ -96,7 +96,6 @@ let error_lsb = code - ideal
 let fractional_error = fractional - ideal
 let lsb_top_uv = lsb_top * 1e6
 let current_ua = -idd * 1e6
-let temp_c = step_v / (8.617333e-5 * ln(8)) - 273.15
 echo "code = $&code"
 echo "step_mv = $&step_mv"
 echo "fractional_code = $&fractional"
@@ -104,6 +103,5 @@ echo "top_plate_lsb_uv = $&lsb_top_uv"
 echo "code_error_lsb = $&error_lsb"
 echo "fractional_error_lsb = $&fractional_error"
 echo "supply_current_ua = $&current_ua"
-echo "implied_temp_c = $&temp_c"
 .endc
 .end

@@ -71,8 +71,8 @@ sensor-op: setup
 
 # Whole channel at the corners the rows do not reach, and every block's shortest bench at the crossings
 corners: setup
-	$(SIM) channel --corner slow,fast --at temp=-40,125 -j 4 --out build/runs/corners
-	$(SIM) channel --corner fast_low --out build/runs/corners_fast_low
+	$(SIM) channel_corner --corner slow,fast --at temp=-40,125 -j 4 --out build/runs/corners
+	$(SIM) channel_corner --corner fast_low --out build/runs/corners_fast_low
 
 CROSSINGS := slow,fast_low,fast_devices_slow_passives,slow_devices_fast_passives
 

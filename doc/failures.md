@@ -56,3 +56,33 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Cause: gate tunnelling current of the thin-oxide input pair, 155 pA into the conducting side against 10 pA into the other. In this PDK the pMOS gate current is mostly overlap tunnelling, so it scales with W and barely with L. A short, wide pair (30u/0.13u) still left 35 pA of difference and raised the noise to 119 uV, because its flicker noise alone reached 84 uV.
 - Fix: the pair went to 120 um a side at L = 0.5 um, and each input also drives an idle pMOS whose source, drain and bulk sit on the output of the same sign. Its gate current falls as that output rises and cancels most of the difference. The dummies couple each output back to its own plate, which is positive feedback and slowed recovery at slow from 62.5 to 77.6 ns, so a 126 fF MIM capacitor from the opposite output neutralizes it. The droop at ff and 125 C is now +5 uV, and at tt +9 uV (`benches/droop.sp`).
 - The cancellation relies on both sides leaking alike, and the PDK does not model gate-leakage mismatch. Each 1 % of mismatch is about 4 uV of droop at fast.
+
+## Follower and its gate voltage
+
+- A gate voltage referred to ground with no other change left the step following the follower's drain voltage at 2 to 2.8 mV/V, because a weak-inversion device at L = 1 um has an output conductance of about 1/V. The residual after trim spread by 1.5 to 2.5 C between 1.08 and 1.32 V, and a 10 um follower still gave 0.9 mV/V. The follower now has a drain cascode whose gate NCAS tracks VS, so its drain-source voltage is the same in both states and at every supply.
+- The unit cascodes and the follower cascode did not both fit. At 1.08 V and 125 C the sinks with their cascodes needed VS at 8I of 0.70 V or more. The units lost their cascodes. They keep their drain voltage in both states, because the dump follower carries the complement.
+- pMOS steering switches starved the units at ss and -40 C once VS came down to about 0.5 V (1.4 uA at 8I in place of 2.8 uA), because their bodies sit on VDD. The switches are nMOS at the top of each stack now.
+- A 32 um single-finger pMOS carried 0.22 uA in place of 1.17 uA. The finger lay outside the model's 10 um range. Such devices are drawn with fingers of 8 um.
+- The core current followed VDD at 33 %/V, because XM2's drain sat on PBIAS. The cascode XM2C now holds that drain.
+- An NCAS branch fed 2:1 from an NBIAS sink slowed the start-up to 21 us, because NBIAS then feeds itself through it. It is fed 1:1, with a larger direct feed into the master.
+- A copy of XM1 as the NCAS sink drew about 90 % more current at 125 C from the drain-voltage term in weak inversion. The sink is a master stack on NBIAS again.
+- An RC filter at VG slowed the settling of VS after power-up to 25 to 31 us and was removed.
+- A separate replica for VS, apart from NBIAS, gave 145 uV of noise at VS and was dropped.
+- With VG referred to NBIAS and no decoupling, every step kicked VG by about 1 mV, and the kick settled with NBIAS over microseconds. VS drifted by 230 uV during the conversion and the fractional code read 2.1 LSB above the sampled step at tt. A 10 pF cap_cmim on VG (XCF) brought the code error to 0.01 LSB.
+- One mismatch sample of the ratio bench had its operating point fall back to ngspice's transient and read -4.6 %. The sensor decks give the operating point a transient fallback of their own (`optran`), and the sample reads 0.03 %.
+
+## Decision common mode
+
+- With VCM from the core current, the droop bench read 236 to 248 uV at fast and at ff, 1.08 V, 125 C. The leakage dummies cancel the pair's gate current only near the input level they were balanced at, and at the new plate levels 141 to 148 pA of differential gate current remained. The dummies and neutralizing capacitors were scaled to 56 %, and the droop is 1.2 uV at ff, 1.08 V, 125 C.
+- The offset search read 0.35 mV with no mismatch at fast, because the operating point left the SR latch metastable. The offset deck starts its clock high, so the latch has decided before the first trial.
+- Under mismatch, 2 to 5 of 30 offset samples at slow stopped at a latch clock edge with a time step too small. Tolerances, shunts, the KLU solver, other integration methods, slower edges and a capacitor on PBIAS did not help. Ideal resistors in place of the preamp loads did, so the rppd model is involved, but the cause is not isolated. The offset deck runs at reltol 1e-5 with 0.5 ns steps and no sample stops. The same hazard can reach any latch transient.
+- An RC filter on the gate of the VCM mirror cut the kick but worsened the slope of VCM at the sampling edge, and was removed.
+- A sentinel of -1 read a slightly negative low output of the latch as a stopped run. The sentinel is -1e9.
+
+## Drawn comparator
+
+- The first mirrored latch decided low with an offset beyond 20 mV. RESET ran beside OB only, and OA carried 2.44 fF to VSS against 2.19 fF for OB. The latch at ss, 1.08 V, -40 C moves by about 30 uV per aF on OA.
+- A mirrored latch with a twist at the axis still had -2.3 mV of offset from 26 to 28 aF of unequal coupling. The latch is now one half and a copy of it turned 180 degrees about the centre, which maps each node onto its twin, so the extracted loads are equal by construction.
+- The first turned latch had more than 1 mV of hysteresis, because OA ran beside QB (4.36 fF against 0.13 fF to Q). The tracks were reordered, with grounded shields and a wall between the inverters and the SR latch. Both sweep directions switch within 5 uV, as on the schematic.
+- The preamp failed Sal.b at 0.40 um between load resistors, and V1.c1 and M2.c1 at the tap vias at the ends of the VDD rail. The resistor pitch went to 2.0 um.
+- A shield piece that missed the VSS rail passed LVS, because floating metal is not compared, and showed only as a stray net in the extracted netlist. It was joined to the rail.

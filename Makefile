@@ -57,7 +57,7 @@ RUNS := benches/runs.toml
 SIM := signoff sim $(RUNS)
 
 dac-transfer: setup
-	$(SIM) dac_transfer --corner tt --out build/runs/dac_transfer
+	$(SIM) dac_transfer --corner tt --samples 0 --out build/runs/dac_transfer
 	$(SIM) dac_transfer --corner tt --samples 2 --out build/runs/dac_transfer_mismatch
 
 droop: setup

@@ -62,11 +62,21 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - medium
      - The row runs at 30 and 100 C and 1.2 V.
      - The locked row ``trim_search``. Still to come with the trim procedure.
-   * - B1
-     - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
+   * - 11
+     - The follower's step is above UT ln 8 by 6.5 % at -40 C and -0.2 % at 125 C, so the two-point trim leaves about -2.1 C at -40 C at every corner, where the plan allows 0.4 C for this term.
      - high
-     - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
-     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 10.3 us at slow and 125 C), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
+     - The follower has a drain cascode, its gate voltage is referred to ground (NBIAS plus the VGS of a copy of the follower), and the units steer with nMOS switches and no cascodes. A fixed second-order correction of 1.7e-6 per C, set once from typical, is part of the transfer function in ``dartherm/transfer.py``.
+     - ``signoff sim benches/runs.toml linearity --corner tt,slow,fast``: the residual after the two-point trim over -40 to 125 C at 1.08, 1.2 and 1.32 V is at worst -0.204 C at tt, -0.200 C at slow and -0.205 C at fast, against -2.69 C before. The model's trim rows are still to come.
+   * - 12
+     - At ff, 1.08 V, 125 C the follower keeps only 0.13 V of drain-source voltage in the I state, and the drain term takes part of the step (-2.68 C after trim), while a gate voltage that follows VDD cannot also leave the sinks their headroom at ss, 1.08 V, -40 C.
+     - high
+     - The drain cascode holds the follower's drain-source voltage the same in both states and at every supply (0.11 V cold, 0.17 V hot, about 5 UT), so the drain term cancels in the step instead of being made small. The channel and supply decks print a fractional code, and ``supply_droop`` judges the fractional shift.
+     - The linearity run above at 1.08 and 1.32 V. ``supply_droop`` reads -0.15 LSB at tt (``signoff sim signoff/dartherm.toml supply --corner tt``), where the integer codes once read -1 LSB. ``make sensor-op`` at slow and at ff, 1.08 V, at -40 and 125 C: every margin is positive, the smallest 0.025 V for the follower itself and 0.032 V for its cascode at ff, 1.08 V, 125 C.
+   * - 13
+     - VCM = VDD/4 is 0.27 V at 1.08 V, below the 0.3 V that the reset stack needs when hot, and the droop run never ran at ff, 1.08 V, 125 C.
+     - medium
+     - VCM is a copy of the core's PTAT current in rppd segments, 0.36 to 0.51 V at 125 C over corners and supplies.
+     - ``make droop`` with VCM from dt_bias and the extracted comparator: -7.2 uV at tt, -8.6 uV at fast and -9.0 uV at ff, 1.08 V, 125 C over the 6 us hold. The last is 0.10 LSB at the top plate, at the bound where the reset stack or VCM would be mended. The schematic comparator gives +4.0 uV there, so the drawn preamp moves the balance of the gate currents by about 5 pA. The model is to carry the extracted figure.
    * - 14
      - ``.ci/run`` stopped when Icarus Verilog was missing instead of installing it.
      - low
@@ -77,6 +87,21 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - low
      - The runner is gone. Every deck runs through ``signoff sim``, the decks that no row judges from ``benches/runs.toml``, a configuration outside ``signoff/`` that includes the main one and adds the crossing corners. A kit header stays only for the gm/ID tables. The ``msf-inversion`` target reads the MSF size from the cell.
      - The Makefile targets ``dac-transfer``, ``droop``, ``junction-op``, ``sensor-op``, ``msf-inversion``, ``plots``.
+   * - 16
+     - The channel had converted at the corners only with the first follower.
+     - information
+     - The runs were repeated with the new follower.
+     - ``make corners``: codes 461 (slow, -40 C) to 773 (fast, 125 C), code error -0.63 to +0.59 LSB, fractional code +0.66 to +1.03 LSB above 1024 times the sampled step over VREF, and supply current 29.1 to 85.4 uA. At ff, 1.08 V, 125 C the code is 772 with +0.29 LSB of error and 83.8 uA.
+   * - 17
+     - At its real decision common mode, about 64 mV below VCM at 125 C, the preamp pair leaves saturation at ff, 1.08 V, 125 C (gain 2.51, 110.7 uV of noise), and the benches pinned the input at 0.3 V.
+     - high
+     - VCM is referred to ground and rises with temperature (item 13), so the pair keeps 119 mV or more of VDS above VDSAT at every corner and supply. The noise, decision, droop and offset benches take VCM from dt_bias and set their inputs to VCM minus alpha times UT ln 8 at the run's temperature, with alpha 0.92 from the droop bench (0.917 to 0.937). The leakage dummies and neutralizing capacitors were scaled to 56 % for the new input level.
+     - The ``preamp_noise`` and ``decision_time`` rows. On the extracted comparator ``make crossings`` gives 67.1 uV of noise at ff, 1.08 V, 125 C (gain 6.60) and 60.6 to 74.2 uV over the crossing corners, and decision times of 101.8 to 105.3 ns. ``signoff sim benches/runs.toml preamp_op --schematic`` gives the margins.
+   * - 18
+     - VG = 10/12 VDD, so a supply change between plate release and a decision moves VS and the sampled step.
+     - medium
+     - VG is referred to ground. A 10 mV VDD step inside the hold is a case of the supply bench, judged by the project's own row ``hold_supply_step`` (1 LSB or less, the bound the specification gives the whole supply range at rest).
+     - ``hold_supply_step`` reads -1.43 LSB at tt, against -77.9 LSB with the resistor string, and stands in ``signoff/pending``.
    * - 19
      - The SAR logic carries a partial sum through IDLE, so a sum after ``run`` falls and rises holds a stale code.
      - medium
@@ -92,3 +117,8 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - low
      - Still to come: ``model_agreement`` compares the code with the model's code from block simulations at DC.
      - Still to come: the ``model_agreement`` row.
+   * - B1
+     - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
+     - high
+     - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
+     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 10.3 us at slow and 125 C), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.

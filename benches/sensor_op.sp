@@ -53,12 +53,22 @@ let value = v(ncas)
 echo ncas = $&value
 let value = @n.xbias.xp5.nsg13_lv_pmos[vds] - @n.xbias.xp5.nsg13_lv_pmos[vdss]
 echo ncas_source_margin = $&value
-let value = @n.xbias.xp6.nsg13_lv_pmos[vds] - @n.xbias.xp6.nsg13_lv_pmos[vdss]
+let value = @n.xbias.xp6c.nsg13_lv_pmos[vds] - @n.xbias.xp6c.nsg13_lv_pmos[vdss]
 echo vg_source_margin = $&value
+let value = @n.xbias.xp3c.nsg13_lv_pmos[vds] - @n.xbias.xp3c.nsg13_lv_pmos[vdss]
+echo nbias_source_margin = $&value
 let value = @n.xbias.xm2c.nsg13_lv_nmos[vds] - @n.xbias.xm2c.nsg13_lv_nmos[vdss]
 echo core_cascode_margin = $&value
 let value = @n.xbias.xm2.nsg13_lv_nmos[vds] - @n.xbias.xm2.nsg13_lv_nmos[vdss]
 echo core_margin = $&value
+let value = v(xbias.kd) - @n.xbias.xkn.xs0.nsg13_lv_nmos[vdss]
+echo ncas_sink_margin = $&value
+
+* pMOS mirrors under their cascodes, which hold them near one saturation voltage
+foreach device xp2 xp3 xp6
+  let value = @n.xbias.{$device}.nsg13_lv_pmos[vds] / @n.xbias.{$device}.nsg13_lv_pmos[vdss]
+  echo {$device}_drain_over_saturation = $&value
+end
 
 foreach state i 8i
   if $state eq i

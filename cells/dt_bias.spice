@@ -1,6 +1,6 @@
 * MASTER STACK
-* Same W/L as a dt_sensor unit (0.03) at a fifth of its area. Eight of them in
-* parallel take 4 uA, so each runs at the unit's current density. W is set
+* Same W/L as a dt_sensor unit (0.03) at a fifth of its area. Seven of them in
+* parallel take 3.7 uA, so each runs at the unit's current density. W is set
 * 0.1 um wider than the scaled value to cancel the narrow-width shift.
 .subckt dt_bias_stack VSS G D
 XS0 N1 G VSS VSS sg13_lv_nmos w=1.6u l=10u $ stack IC 20, gm/ID 6.4
@@ -13,24 +13,38 @@ XS4 D G N4 VSS sg13_lv_nmos w=1.6u l=10u
 .subckt dt_bias VDD VSS NBIAS NCAS PBIAS VG VCM
 
 * CORE
-* Beta multiplier in weak inversion with XM2 eight times XM1. PBIAS is the
-* gate of XP1, a 2u/2u pMOS with its source on VDD, which carries 1.0 uA at tt.
-* XM2C holds the drain of XM2 at VG - VGS instead of at PBIAS, which follows
-* VDD. Without it the core current follows the supply, and so does every
-* ground-referenced level below.
-XP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ IC 4.9, gm/ID 11.6
-XP2 NG PBIAS VDD VDD sg13_lv_pmos w=1u l=2u $ half branch, 0.55 uA
-XM1 NG NG VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ IC 0.03, gm/ID 31
-XM2 M2D NG NDEG VSS sg13_lv_nmos w=320u l=2u ng=32 $ IC 0.007, gm/ID 32
-XM2C PBIAS VG M2D VSS sg13_lv_nmos w=2u l=5u $ cascode, IC 3.1, gm/ID 14
-XR1 NDEG VSS VSS rppd w=0.5u l=87u $ 45 kOhm sets 1.0 uA at tt
+* Beta multiplier in weak inversion with XM2 eight times XM1, at 4.0 uA so
+* that its current noise, which reaches VS through every PBIAS mirror, is half
+* that of a 1 uA core. XP1 is four fingers of 2u/2u, each a copy of XP7 and of
+* a preamp tail device, so PBIAS and the current of every such copy stay as
+* they were. Two cascodes keep the core current off the supply: XP2C holds the
+* drain of XP2 a fixed distance below VDD, and XM2C holds the drain of XM2 at
+* NGC - VGS instead of at PBIAS. XM1C makes NGC from the core's own current,
+* so a kick of VG from the follower steps no longer reaches the core and VCM.
+XP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4 $ IC 4.9, gm/ID 11.6
+XP2 P2 PBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=4 $ half branch, 2.0 uA
+XP2C NGC PCG P2 VDD sg13_lv_pmos w=104u l=1u ng=13 $ cascode, IC 0.1, gm/ID 30
+XM1C NGC NGC NG VSS sg13_lv_nmos w=1.8u l=10u $ cascode gate, IC 15, puts XM2's drain 0.2 V above its gate
+XM1 NG NG VSS VSS sg13_lv_nmos w=160u l=2u ng=16 $ IC 0.03, gm/ID 31
+XM2 M2D NG NDEG VSS sg13_lv_nmos w=1280u l=2u ng=128 $ IC 0.007, gm/ID 32
+XM2C PBIAS NGC M2D VSS sg13_lv_nmos w=16u l=10u ng=2 $ cascode, IC 1.6, gm/ID 14
+XR1 NDEG VSS VSS rppd w=2u l=82.3u $ 11.3 kOhm sets 4.0 uA at tt
 
-* NBIAS AND NCAS
-* Eight stacks take 4 uA so that NBIAS, loaded by about 30 pF of unit gates,
+* CASCODE GATE
+* The pMOS cascodes take their gate from PBIAS through XRP, with XCP to VDD,
+* so that the gate steps with VDD while their drains hold still. Straight on
+* PBIAS their gate-drain capacitance dragged PBIAS by 5 % of a supply step.
+XRP PBIAS PCG VSS rppd w=0.5u l=194u $ 100 kOhm
+XCP VDD PCG cap_cmim w=37u l=37u $ 2.1 pF, MINUS on PCG
+
+* NBIAS
+* Seven stacks take 3.7 uA so that NBIAS, loaded by about 30 pF of unit gates,
 * settles within 15 us after power-up (startup, every corner at -40 and
-* 125 C). XP3 gives 1.7 uA, and the VG and NCAS branches return their 2 uA
-* and 0.5 uA into NBIAS as well.
-XP3 NBIAS PBIAS VDD VDD sg13_lv_pmos w=17u l=10u ng=2 $ 1.7 x W/L of XP1, long for supply rejection, IC 5.1
+* 125 C). XP3 gives 1.7 uA and the VG branch returns its 2 uA into NBIAS as
+* well. The cascodes leave each mirror about one saturation voltage, because
+* VG comes within 0.42 V of VDD when hot at 1.08 V.
+XP3 P3 PBIAS VDD VDD sg13_lv_pmos w=17.8u l=10u ng=2 $ 1.7 x W/L of an XP1 finger, IC 5.1
+XP3C NBIAS PCG P3 VDD sg13_lv_pmos w=80u l=1u ng=10 $ cascode, IC 0.1
 XK0 VSS NBIAS NBIAS dt_bias_stack
 XK1 VSS NBIAS NBIAS dt_bias_stack
 XK2 VSS NBIAS NBIAS dt_bias_stack
@@ -38,20 +52,23 @@ XK3 VSS NBIAS NBIAS dt_bias_stack
 XK4 VSS NBIAS NBIAS dt_bias_stack
 XK5 VSS NBIAS NBIAS dt_bias_stack
 XK6 VSS NBIAS NBIAS dt_bias_stack
-XK7 VSS NBIAS NBIAS dt_bias_stack
 
+* NCAS
 * NCAS is the gate of the follower's cascode. XRC runs at four times that
 * cascode's 8I density, so the follower's drain sits 0.5 uA x XRD + n UT ln 4
 * above VS in both states, about 5 UT at every corner. NCAS comes within 0.2 V
 * of VDD when hot at 1.08 V, so its source XP5 runs at IC 0.1 from a diode of
-* its own instead of at the IC 4.9 of a PBIAS mirror. XKN and XP5 take the
-* same current, because NBIAS feeds itself through them and a larger share
-* slows its start-up.
-XKN VSS NBIAS PL dt_bias_stack
+* its own instead of at the IC 4.9 of a PBIAS mirror, and it has no cascode.
+* The branch returns into a stack of its own, XKR, at the master's density,
+* so XP5's output conductance and the follower cascodes' kick from a supply
+* step stay off NBIAS. XKNC holds the drain of XKN still against VDD.
+XKN VSS NBIAS KD dt_bias_stack
+XKNC PL VG KD VSS sg13_lv_nmos w=20u l=2u ng=2 $ cascode, IC 0.03
 XPD PL PL VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ IC 0.10 at 0.5 uA, gm/ID 30
 XP5 NCAS PL VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ copy of XPD
 XRC NCAS NCAS RD VSS sg13_lv_nmos w=20u l=1u ng=2 $ XMC at 4x its 8I density, IC 0.032, gm/ID 31
-XRD RD NBIAS VSS rppd w=0.5u l=272u $ 140 kOhm
+XRD RD NR VSS rppd w=0.5u l=272u $ 140 kOhm
+XKR VSS NR NR dt_bias_stack
 
 * START-UP
 * The core has a zero-current state at -40 C. While NCAS and NBIAS are low,
@@ -70,7 +87,8 @@ XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
 * At each step the follower and its dump copy kick VG, and through XR the kick
 * settles with NBIAS, over microseconds. XCF holds VG against it, and XP6 runs
 * at 2 uA so that VG still charges within a few microseconds after power-up.
-XP6 VG PBIAS VDD VDD sg13_lv_pmos w=20u l=10u ng=2 $ 2 x W/L of XP1, 2 uA, IC 5.1
+XP6 P6 PBIAS VDD VDD sg13_lv_pmos w=20.6u l=10u ng=2 $ 2 x W/L of an XP1 finger, 2 uA, IC 5.1
+XP6C VG PCG P6 VDD sg13_lv_pmos w=96u l=1u ng=12 $ cascode, IC 0.1
 XR VG VG NBIAS VSS sg13_lv_nmos w=1320u l=1u ng=132 $ copy of XMSF at 2 uA, IC 0.0019, gm/ID 32
 XCF VSS VG cap_cmim w=82u l=82u $ 10 pF, MINUS on VG as on the top plates
 
@@ -79,7 +97,7 @@ XCF VSS VG cap_cmim w=82u l=82u $ 10 pF, MINUS on VG as on the top plates
 * voltage across XR1. It is referred to ground and rises with temperature like the follower step
 * and the preamp output, and the resistor corners cancel. benches/preamp_op.sp gives 0.19 V at
 * slow and -40 C, 0.27 V at tt and 27 C, and 0.36 to 0.51 V at 125 C over corners and supplies.
-XP7 VCM PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copy of XP1, 1.0 uA at tt
+XP7 VCM PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ copy of an XP1 finger, 1.0 uA at tt
 XV0 VCM V1 VSS rppd w=0.5u l=105u
 XV1 V1 V2 VSS rppd w=0.5u l=105u
 XV2 V2 V3 VSS rppd w=0.5u l=105u

@@ -86,3 +86,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The first turned latch had more than 1 mV of hysteresis, because OA ran beside QB (4.36 fF against 0.13 fF to Q). The tracks were reordered, with grounded shields and a wall between the inverters and the SR latch. Both sweep directions switch within 5 uV, as on the schematic.
 - The preamp failed Sal.b at 0.40 um between load resistors, and V1.c1 and M2.c1 at the tap vias at the ends of the VDD rail. The resistor pitch went to 2.0 um.
 - A shield piece that missed the VSS rail passed LVS, because floating metal is not compared, and showed only as a stray net in the extracted netlist. It was joined to the rail.
+
+## Supply step inside the hold
+
+- A 10 mV VDD step after the plates were released moved the fractional code by -77.9 LSB while VG was a fraction of VDD from a resistor string. With VG referred to NBIAS the shift was -1.43 LSB at tt (`signoff sim signoff/dartherm.toml supply --corner tt`), because VS still moved by 0.9 % of the step. The uncascoded pMOS mirrors that feed VG, NBIAS and the core carried the step as current, and the gate-drain capacitance of each mirror dragged PBIAS with it.
+- The core went to 4 uA, and the mirrors that feed VG, NBIAS and the core's second branch got pMOS cascodes whose gate follows VDD through a 100 kOhm and 2.1 pF filter. The NCAS branch returns into a stack of its own instead of into NBIAS. The same run gives -0.47 LSB, and the supply current at tt rose from 41.9 to 46.3 uA.

@@ -49,12 +49,12 @@ XN2 OUTP INN TAIL TAIL sg13_lv_pmos w=60u l=0.5u ng=6
 * sign. Its gate current falls as that output rises, which cancels most of the differential gate
 * current of the pair while the top plates hold a large difference. The balance moves with the
 * input common mode, so the width is set at the plate levels that dt_bias gives during the hold
-* (TOPD at VCM, TOPS one attenuated step below). benches/droop.sp then reads -8.8 uV at tt,
-* 1.9 uV at fast and -1.2 uV at fast_low (1.08 V, 125 C) over 6 us.
-XDP1 OUTP INP OUTP OUTP sg13_lv_pmos w=56u l=0.13u ng=14  $ off, 6 pS/um of gate leak at fast 125 C, 1 fF/um
-XDP2 OUTP INP OUTP OUTP sg13_lv_pmos w=56u l=0.13u ng=14
-XDN1 OUTN INN OUTN OUTN sg13_lv_pmos w=56u l=0.13u ng=14
-XDN2 OUTN INN OUTN OUTN sg13_lv_pmos w=56u l=0.13u ng=14
+* (TOPD at VCM, TOPS one attenuated step below), on the extracted preamp. benches/droop.sp then
+* reads -7.8 uV at tt, -3.7 uV at fast and -4.4 uV at fast_low (1.08 V, 125 C) over 6 us.
+XDP1 OUTP INP OUTP OUTP sg13_lv_pmos w=57.4u l=0.13u ng=14  $ off, 6 pS/um of gate leak at fast 125 C, 1 fF/um
+XDP2 OUTP INP OUTP OUTP sg13_lv_pmos w=57.4u l=0.13u ng=14
+XDN1 OUTN INN OUTN OUTN sg13_lv_pmos w=57.4u l=0.13u ng=14
+XDN2 OUTN INN OUTN OUTN sg13_lv_pmos w=57.4u l=0.13u ng=14
 
 * NEUTRALIZING CAPACITORS
 * The dummies couple each output back to its own floating plate, which is positive feedback and

@@ -86,6 +86,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The first turned latch had more than 1 mV of hysteresis, because OA ran beside QB (4.36 fF against 0.13 fF to Q). The tracks were reordered, with grounded shields and a wall between the inverters and the SR latch. Both sweep directions switch within 5 uV, as on the schematic.
 - The preamp failed Sal.b at 0.40 um between load resistors, and V1.c1 and M2.c1 at the tap vias at the ends of the VDD rail. The resistor pitch went to 2.0 um.
 - A shield piece that missed the VSS rail passed LVS, because floating metal is not compared, and showed only as a stray net in the extracted netlist. It was joined to the rail.
+- On the extracted preamp the droop bench read -9.3 uV at ff, 1.08 V, 125 C, 0.104 LSB referred to the input, where the schematic read +4.0 uV. The leakage dummies went from 56 to 57.4 um, and the extracted preamp reads -4.4 uV there, -3.7 uV at fast and -7.8 uV at tt (`signoff sim benches/runs.toml droop --corner fast_low,tt,fast`). The part at tt barely follows the dummy width and is not isolated.
 
 ## Supply step inside the hold
 

@@ -5,7 +5,7 @@ CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots dac-transfer droop junction-op msf-inversion sensor-op corners crossings clean
+.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots dac-transfer droop linearity sensor-noise junction-op msf-inversion sensor-op corners crossings clean
 
 setup: $(VENV)/.installed rtl
 
@@ -52,16 +52,23 @@ plots: setup
 	$(PY) -m dartherm.plot_conversion
 
 # RUNS OUTSIDE CI
-# Each run has its own folder, so that two can go at once.
+# Each run has its own folder, so that two can go at once. Runs with the comparator in them build its
+# layout first, because they simulate its extraction.
 RUNS := benches/runs.toml
 SIM := signoff sim $(RUNS)
 
-dac-transfer: setup
+dac-transfer: setup layout
 	$(SIM) dac_transfer --corner tt --samples 0 --out build/runs/dac_transfer
 	$(SIM) dac_transfer --corner tt --samples 2 --out build/runs/dac_transfer_mismatch
 
-droop: setup
+droop: setup layout
 	$(SIM) droop --corner tt,fast,fast_low --out build/runs/droop
+
+linearity: setup
+	$(SIM) linearity --corner tt,slow,fast --out build/runs/linearity
+
+sensor-noise: setup
+	$(SIM) sensor_noise --corner tt --out build/runs/sensor_noise
 
 junction-op: setup
 	$(SIM) junction_op --corner tt --out build/runs/junction_op
@@ -70,13 +77,13 @@ sensor-op: setup
 	$(SIM) sensor_op --corner slow,fast_low --at temp=-40,125 --out build/runs/sensor_op
 
 # Whole channel at the corners the rows do not reach, and every block's shortest bench at the crossings
-corners: setup
+corners: setup layout
 	$(SIM) channel_corner --corner slow,fast --at temp=-40,125 -j 4 --out build/runs/corners
 	$(SIM) channel_corner --corner fast_low --out build/runs/corners_fast_low
 
 CROSSINGS := slow,fast_low,fast_devices_slow_passives,slow_devices_fast_passives
 
-crossings: setup
+crossings: setup layout
 	$(SIM) startup sensor_op droop noise decision --corner $(CROSSINGS) -j 4 --out build/runs/crossings
 
 # MSF inversion level at 8I at the fast corner, from the simulated current, the drawn size and the committed table

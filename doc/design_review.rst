@@ -16,7 +16,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - MSF at an inversion level of 0.05 at 8I and 125 C (fast corner) bends the step away from UT ln 8 by a term in the square root of IC, which leaves about 1.07 C after the two-point trim at -40 C.
      - high
      - MSF sized for an inversion level at 8I of 0.007 or less at the fast corner.
-     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.27 uA) and looks it up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0066. The model's follower-step term is still to come with the model.
+     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.68 uA) and the MSF size from the cell (1320u/1u), and looks the density up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0070. The model's follower-step term is still to come with the model.
    * - 2
      - Systematic terms with the same sign in every part were added in quadrature, so the error budget read 1.2 C where the sum is 2.05 to 2.3 C.
      - high
@@ -36,22 +36,22 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - 100 um2 unit sinks give 1.35 to 1.55 % of ratio error at the slow corner once the current factor and the fixed W offset are counted.
      - high
      - Each unit sized at the slow corner for 0.7 % (3 sigma) from all three terms, in series devices of 10 um or less.
-     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C. The worst 3 sigma bound was 0.61 % at slow and -40 C in the first whole ``signoff run``.
+     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C. The worst 3 sigma bound is 0.43 % at slow and -40 C in the whole ``signoff run`` of ``.ci/run`` (0.61 % with the first follower and units).
    * - 6
      - A preamp with about 40 fF of latch load integrates to 180 uV of input noise at 125 C.
      - high
      - MIM load of about 0.25 pF on each preamp output. The figure is the integrated output noise over the gain squared.
-     - The ``preamp_noise`` row at every corner at 125 C, an estimate from .noise on the schematic. It read 65.5, 66.1 and 69.8 uV at tt, slow and fast. The drawn comparator is still to come.
+     - The ``preamp_noise`` row at every corner at 125 C, an estimate from .noise on the extracted comparator at the real decision common mode. It reads 67.2, 67.9 and 66.4 uV at tt, slow and fast in the ``signoff run`` of ``.ci/run``.
    * - 7
      - With 0.25 pF loads and a 10 uA tail, recovery from 25 mV the other way takes 87 to 106 ns at slow, so a latch clocked at 100 ns can decide wrongly.
      - medium
      - A larger preamp tail for a time constant near 8 ns at slow.
-     - The ``decision_time`` row at every corner, both polarities. It read 101.4, 102.4 and 101.1 ns at tt, slow and fast on the schematic.
+     - The ``decision_time`` row at every corner, both polarities, on the extracted comparator. It reads 102.4, 105.3 and 101.8 ns at tt, slow and fast in the ``signoff run`` of ``.ci/run``.
    * - 8
      - At ss, 1.08 V and -40 C the sink, its cascode and the steering switch need more than the VS that was planned, and nothing ran at ss, 1.08 V and 125 C.
      - medium
      - VG = VDD - 0.2 V, VS at 8I of 0.45 V or more at both slow conditions, MSF deeper in weak inversion.
-     - ``make sensor-op`` at ss, 1.08 V, at 125 C and at -40 C, which prints VDS - VDSAT of each unit, its cascode and MSF. VS at 8I was 0.815 V at 125 C and 0.655 V at -40 C. The smallest margins were 54 mV for MSF in the I state at 125 C and 57 mV for the bottom sink device at -40 C. The ``ratio_error`` row runs at 125 C too.
+     - ``make sensor-op`` at slow and at ff, 1.08 V, each at -40 and 125 C, which prints VDS - VDSAT of each unit, the switches, MSF, its cascode, the dump follower and the bias devices. VS at 8I is 0.465 V (slow, -40 C) to 0.665 V (ff, 1.08 V, 125 C). The smallest unit margin is 0.190 V, and the smallest of all is 23 mV for the dump follower and 24 mV for MSF at slow and -40 C. The ``ratio_error`` row runs at -40 and 125 C.
    * - 9
      - A conversion returns the floor of its threshold, so a trim on exact thresholds leaves -0.27 C everywhere, and a 1 LSB search offset at 30 C becomes 1.1 C at -40 C.
      - medium
@@ -71,12 +71,12 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - At ff, 1.08 V, 125 C the follower keeps only 0.13 V of drain-source voltage in the I state, and the drain term takes part of the step (-2.68 C after trim), while a gate voltage that follows VDD cannot also leave the sinks their headroom at ss, 1.08 V, -40 C.
      - high
      - The drain cascode holds the follower's drain-source voltage the same in both states and at every supply (0.11 V cold, 0.17 V hot, about 5 UT), so the drain term cancels in the step instead of being made small. The channel and supply decks print a fractional code, and ``supply_droop`` judges the fractional shift.
-     - The linearity run above at 1.08 and 1.32 V. ``supply_droop`` reads -0.15 LSB at tt (``signoff sim signoff/dartherm.toml supply --corner tt``), where the integer codes once read -1 LSB. ``make sensor-op`` at slow and at ff, 1.08 V, at -40 and 125 C: every margin is positive, the smallest 0.025 V for the follower itself and 0.032 V for its cascode at ff, 1.08 V, 125 C.
+     - The linearity run above at 1.08 and 1.32 V. ``supply_droop`` reads -0.15 LSB at tt (``signoff sim signoff/dartherm.toml supply --corner tt``), where the integer codes once read -1 LSB. ``make sensor-op`` at slow and at ff, 1.08 V, at -40 and 125 C: every margin is positive, the smallest 23 mV for the dump follower and 24 mV for MSF at slow, -40 C, and 25 mV for the dump cascode at ff, 1.08 V, 125 C. ``signoff sim benches/runs.toml sensor_op --corner slow_devices_fast_passives --at temp=125`` (ss devices, best-case passives, 1.08 V) is a miss of the bias, not of the follower: the source of NCAS, the cascode above VG and the core cascode sit 9, 28 and 4 mV below saturation. The channel still converts there (``channel_corner`` at the same point: code 764, fractional error +0.79 LSB).
    * - 13
      - VCM = VDD/4 is 0.27 V at 1.08 V, below the 0.3 V that the reset stack needs when hot, and the droop run never ran at ff, 1.08 V, 125 C.
      - medium
      - VCM is a copy of the core's PTAT current in rppd segments, 0.36 to 0.51 V at 125 C over corners and supplies.
-     - ``make droop`` with VCM from dt_bias and the extracted comparator: -7.2 uV at tt, -8.6 uV at fast and -9.0 uV at ff, 1.08 V, 125 C over the 6 us hold. The last is 0.10 LSB at the top plate, at the bound where the reset stack or VCM would be mended. The schematic comparator gives +4.0 uV there, so the drawn preamp moves the balance of the gate currents by about 5 pA. The model is to carry the extracted figure.
+     - ``make droop`` with VCM from dt_bias and the extracted comparator first read -9.3 uV at ff, 1.08 V, 125 C, 0.104 LSB referred to the input, against +4.0 uV on the schematic. The reset stack leaks 0.6 pA there, so the preamp's leakage dummies were widened from 56 to 57.4 um instead. ``signoff sim benches/runs.toml droop --corner fast_low,tt,fast`` on the extracted comparator then gives -4.4, -7.8 and -3.7 uV over the 6 us hold, and ``make crossings`` gives -3.1 uV at slow, -3.8 uV with ss devices and best-case passives and +2.9 uV with ff devices and worst-case passives. The model is to carry the extracted figures.
    * - 14
      - ``.ci/run`` stopped when Icarus Verilog was missing instead of installing it.
      - low
@@ -91,24 +91,24 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The channel had converted at the corners only with the first follower.
      - information
      - The runs were repeated with the new follower.
-     - ``make corners``: codes 461 (slow, -40 C) to 773 (fast, 125 C), code error -0.63 to +0.59 LSB, fractional code +0.66 to +1.03 LSB above 1024 times the sampled step over VREF, and supply current 29.1 to 85.4 uA. At ff, 1.08 V, 125 C the code is 772 with +0.29 LSB of error and 83.8 uA.
+     - ``make corners`` with the 4 uA bias: codes 462 (slow, -40 C) to 773 (fast, 125 C), code error -0.17 to +0.61 LSB, fractional code +0.64 to +0.82 LSB above 1024 times the sampled step over VREF, and supply current 31.8 to 95.7 uA. At ff, 1.08 V, 125 C the code is 773 with +0.41 LSB of error and 94.4 uA.
    * - 17
      - At its real decision common mode, about 64 mV below VCM at 125 C, the preamp pair leaves saturation at ff, 1.08 V, 125 C (gain 2.51, 110.7 uV of noise), and the benches pinned the input at 0.3 V.
      - high
-     - VCM is referred to ground and rises with temperature (item 13), so the pair keeps 119 mV or more of VDS above VDSAT at every corner and supply. The noise, decision, droop and offset benches take VCM from dt_bias and set their inputs to VCM minus alpha times UT ln 8 at the run's temperature, with alpha 0.92 from the droop bench (0.917 to 0.937). The leakage dummies and neutralizing capacitors were scaled to 56 % for the new input level.
-     - The ``preamp_noise`` and ``decision_time`` rows. On the extracted comparator ``make crossings`` gives 67.1 uV of noise at ff, 1.08 V, 125 C (gain 6.60) and 60.6 to 74.2 uV over the crossing corners, and decision times of 101.8 to 105.3 ns. ``signoff sim benches/runs.toml preamp_op --schematic`` gives the margins.
+     - VCM is referred to ground and rises with temperature (item 13), so the pair keeps 119 mV or more of VDS above VDSAT at every corner and supply. The noise, decision, droop and offset benches take VCM from dt_bias and set their inputs to VCM minus alpha times UT ln 8 at the run's temperature, with alpha 0.92 from the droop bench (0.917 to 0.937). The leakage dummies and neutralizing capacitors were scaled down for the new input level (56 % of their first width, then 57.4 um for the drawn preamp, item 13).
+     - The ``preamp_noise`` and ``decision_time`` rows. On the extracted comparator ``make crossings`` gives 66.8 uV of noise at ff, 1.08 V, 125 C (gain 6.65) and 60.4 to 74.0 uV over the crossing corners, and decision times of 101.8 to 105.3 ns. ``signoff sim benches/runs.toml preamp_op --schematic`` gives the margins.
    * - 18
      - VG = 10/12 VDD, so a supply change between plate release and a decision moves VS and the sampled step.
      - medium
-     - VG is referred to ground. A 10 mV VDD step inside the hold is a case of the supply bench, judged by the project's own row ``hold_supply_step`` (1 LSB or less, the bound the specification gives the whole supply range at rest).
-     - ``hold_supply_step`` reads -1.43 LSB at tt, against -77.9 LSB with the resistor string, and stands in ``signoff/pending``.
+     - VG is referred to ground, the bias core runs at 4 uA, and the pMOS mirrors that feed VG, NBIAS and the core have cascodes whose gate follows VDD. A 10 mV VDD step inside the hold is a case of the supply bench, judged by the project's own row ``hold_supply_step`` (1 LSB or less, the bound the specification gives the whole supply range at rest).
+     - ``hold_supply_step`` reads -0.47 LSB at tt in the ``signoff run`` of ``.ci/run``. It read -77.9 LSB with the resistor string and -1.43 LSB with VG referred to ground and the 1 uA bias.
    * - 19
      - The SAR logic carries a partial sum through IDLE, so a sum after ``run`` falls and rises holds a stale code.
      - medium
      - Still to come with the test mode: the sum is cleared when a sequence starts.
      - Still to come: a case of the logic bench.
    * - 20
-     - The logic samples 4.5 us after ``run`` rises, while the bias settles in up to 10.3 us.
+     - The logic samples 4.5 us after ``run`` rises, while the bias settles in up to 10.3 us (14.5 us with the present bias).
      - medium
      - Still to come: a settle count after reset, 20 us or more, before the first sample.
      - Still to come: a case of the logic bench and a channel run from a supply ramp.
@@ -121,4 +121,4 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
      - high
      - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
-     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 10.3 us at slow and 125 C), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
+     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 14.5 us at slow and -40 C in the ``signoff run`` of ``.ci/run``), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.

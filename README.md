@@ -28,7 +28,7 @@ Other targets are `make tables` (the gm/ID tables in `dartherm/tables/`), `make 
 
 ## Design
 
-The follower MSF (1320u/1u) sits in deep weak inversion with its bulk on VSS, so its source steps by UT ln 8 times a constant close to one. A drain cascode, whose gate NCAS tracks VS, gives MSF the same drain-source voltage in both states and at every supply, so the weak-inversion drain term cancels in the step. Its gate VG is NBIAS plus the VGS of a copy of MSF, referred to ground, so VS at 8I sits just below NBIAS at every corner and barely follows VDD. The unit sinks are twelve-device stacks without cascodes, steered by nMOS switches between VS and a dump follower that carries the complement, so each sink keeps its drain voltage in both states.
+The follower MSF (1320u/1u) sits in deep weak inversion with its bulk on VSS, so its source steps by UT ln 8 times a constant close to one. A drain cascode, whose gate NCAS tracks VS, gives MSF the same drain-source voltage in both states and at every supply, so the weak-inversion drain term cancels in the step. Its gate VG is NBIAS plus the VGS of a copy of MSF, referred to ground, so VS at 8I sits just below NBIAS at every corner and barely follows VDD. The bias core runs at 4 uA, and the pMOS mirrors that feed VG, NBIAS and the core carry cascodes whose gate follows VDD, so a supply step inside the hold leaves VS where it was. The unit sinks are twelve-device stacks without cascodes, steered by nMOS switches between VS and a dump follower that carries the complement, so each sink keeps its drain voltage in both states.
 
 VCM is a copy of the bias core's PTAT current in rppd segments, so it is referred to ground and rises with temperature like the step and the preamp output. The preamp pair keeps its saturation at the real decision common mode, VCM minus alpha times the step, at every corner and supply. Each preamp input also drives gate-leakage dummies and a neutralizing capacitor, which cancel the differential gate current of the pair during the hold.
 
@@ -36,7 +36,56 @@ The comparator core (dt_preamp and dt_latch) is drawn by `layout/comparator.py` 
 
 ## Results
 
-RESULTS_TABLE
+Every figure in the first table is from `.ci/run` in a fresh clone of this commit, which calls `make check`: `signoff run signoff/dartherm.toml`, then `signoff run signoff/comparator.toml`. The comparator core runs from its capacitance-only extraction in every bench that holds it, and dt_bias, dt_sensor and dt_cdac from their schematics. signoff labels a row "met on the schematic" when any cell of its bench has no layout, so the decision and noise rows carry that label although their comparator is extracted. The worst value over the corners the row runs at is given, with where it occurred.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| conversion_typical | -2 to 2 LSB | -0.35 LSB | tt | met |
+| supply_current | 50 uA or less | 46.3 uA | tt | met |
+| supply_droop | -1 to 1 LSB, fractional code | -0.18 LSB | tt | met |
+| hold_supply_step (own) | -1 to 1 LSB, fractional code | -0.47 LSB | tt | met |
+| ratio_error | -1 to 1 %, 3 sigma of 30 samples | 0.43 % | slow, -40 C | met |
+| bias_startup | 20 us or less | 14.5 us | slow, -40 C | met |
+| decision_time | 150 ns or less | 105.3 ns (101.8 to 105.3) | slow | met, extracted comparator |
+| preamp_noise | 80 uV or less at 125 C (estimate from .noise) | 67.9 uV (66.4 to 67.9) | slow, 125 C | met, extracted comparator |
+| preamp_noise_stretch | 50 uV or less (stretch) | 67.9 uV | slow, 125 C | missed (stretch, gates nothing) |
+| comparator_offset (own) | -22 to 38 mV, every one of 30 samples | -3.75 to +4.15 mV | slow | met, extracted comparator with mismatch |
+| trim_error_* (eight rows) | -2 to 2 C, 3 sigma of 25 samples | none | | not built (model) |
+| one_point_error_* (two rows) | -1 to 1 C (stretch) | none | | not built (model) |
+| model_agreement | -2 to 2 LSB | none | | not built (model, agreement bench) |
+| trim_search | -1 to 1 LSB | none | | not built (test mode, trim procedure) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | not built (command bench) |
+| flow_setup, flow_hold, flow_route | slack 0 ns or more, 0 violations | none | | not built (flow script) |
+
+The comparator configuration in the same run shows no DRC violation in either cell, an LVS match (46 devices and 7 ports in dt_preamp, 31 devices and 6 ports in dt_latch), and 184.9 fF and 110.6 fF of extracted wiring. The planted fault `open_leak_dummies` is caught by LVS. Its row decision_time stays open with a `tool:` reason in `signoff/pending`, because signoff holds a row to the drawn netlists only when every cell of the bench is drawn, and dt_bias is not. The same netlists meet 150 ns in the item `decision_time/schematic` (101.8 to 105.3 ns). The drawn areas are 3070 um2 for dt_preamp and 1380 um2 for dt_latch.
+
+Every row that is not built or not met stands in `signoff/pending`, so both runs end `SIGNOFF OPEN`. signoff notes that the operating points of the channel and supply benches converged only through ngspice's transient fallback. In both decks the logic holds the plates on VCM for 15 us before the first conversion, so the conversion starts from bias nodes that the transient has settled rather than from the operating point.
+
+### Offset bound
+
+The code is 1024 dVS/VREF - offset/LSB, with an LSB of alpha VREF/1024 at the top plate, so an offset pushes every code of a part the same way. The smallest attenuation alpha is 0.916 (droop bench at ff, 1.08 V, 125 C), the step dVS runs from 45.17 mV (slow, -40 C) to 75.55 mV (fast, 125 C, 1.32 V) in the linearity run, and VREF is 100 mV. The code stays inside 0 to 1023 for an offset below alpha dVS(-40 C) = 41.4 mV and above alpha (dVS(125 C) - VREF) = -22.4 mV. The row keeps its upper bound at 38 mV, the figure for a step of exactly UT ln 8, and takes -22 mV as its lower bound.
+
+### Runs outside CI
+
+Each was run once with the command given on the cells of this commit, from `benches/runs.toml`, which adds the crossing corners and the decks that no row judges.
+
+| run | figures | command |
+|---|---|---|
+| follower linearity (review findings 11 and 12) | residual after the two-point trim at 30 and 100 C and 1.2 V, with the fixed correction, over -40 to 125 C at 1.08, 1.2 and 1.32 V: -0.192 to +0.118 C at tt, -0.186 to +0.122 C at slow, -0.196 to +0.122 C at fast | `make linearity` |
+| channel at the corners (finding 16) | codes 462 (slow, -40 C) to 773 (fast, 125 C), code error +0.15 to +0.74 LSB, fractional code +0.64 to +0.82 LSB above 1024 dVS/VREF, supply current 31.8 to 95.7 uA; at ff, 1.08 V, 125 C code 773, +0.74 LSB, 94.4 uA | `make corners` |
+| crossings (slow, ff at 1.08 V and 125 C, devices against passives) | start-up 8.4 to 14.5 us, preamp noise 60.4 to 74.0 uV at 125 C (66.8 uV with a gain of 6.65 at ff, 1.08 V, 125 C), decision 101.8 to 105.3 ns, hold droop -4.4 to +2.9 uV, every sensor margin positive at the crossing corners' own temperature and supply | `make crossings` |
+| hold droop with the extracted comparator (finding 13) | TOPD - TOPS over the 6 us hold: -7.8 uV at tt, -3.7 uV at fast, -4.4 uV at ff, 1.08 V, 125 C (0.05 LSB) | `make droop` |
+| sensor headroom (finding 8) | VS at 8I from 0.465 V (slow, -40 C) to 0.665 V (ff, 1.08 V, 125 C), every margin positive, the smallest 23 mV (dump follower, slow, -40 C) | `make sensor-op` |
+| MSF inversion level at 8I, fast (finding 1) | 0.0070 at 7.68 uA | `make msf-inversion` |
+| follower noise sampled by the hold | 75.2 uV at tt, worst of both states and both CDS intervals, estimate from .noise | `make sensor-noise` |
+| DAC transfer (finding 4) | steps of 0.995 LSB at 511/512 and 639/640, every step from 0.990 to 1.009 LSB, no mismatch; 0.92 and 0.62 LSB at 511/512 with mismatch samples 1 and 2 | `make dac-transfer` |
+| switch junctions | the MSB switch has 0.41 um2 of drain area | `make junction-op` |
+
+One probe beyond the crossing corners found a miss in the bias. With ss devices, best-case passives, 1.08 V and 125 C (`signoff sim benches/runs.toml sensor_op --corner slow_devices_fast_passives --at temp=125`), the source of NCAS, the cascode above VG and the core cascode sit 9, 28 and 4 mV below saturation. The follower and the units keep their margins, and the channel still converts there with code 764 and +0.79 LSB of fractional error (`channel_corner` at the same point).
+
+`doc/plots/conversion.png` shows one conversion at typical (`make plots`), and `doc/plots/dt_preamp.png` and `doc/plots/dt_latch.png` the drawn cells (`make layout-plots`).
+
+The plan's budgets moved in four places while the blocks were sized. The preamp tail is 30 uA, not 20 uA, and its gain is 5.7 to 6.7 at 125 C, because the noise row at 125 C needed the current. Each preamp input also drives 57.4 um of gate-leakage dummies and a 70 fF neutralizing capacitor. VCM is a copy of the core current in rppd, 0.19 V at slow and -40 C to 0.51 V at ff, 1.08 V, 125 C. The bias core runs at 4 uA with cascoded mirrors, so that a supply step inside the hold leaves VS alone, and the supply current at typical is 46.3 uA. The follower's step is 7 to 10 % above UT ln 8, so the codes run from about 462 at slow and -40 C to 773 at fast and 125 C.
 
 ## Layout of the repository
 

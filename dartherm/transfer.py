@@ -13,7 +13,9 @@ VREF = 0.1
 
 # Fixed second-order correction in 1/C, common to every part and never fitted
 # per corner or part. It is fit_curvature of the linearity bench at tt, 1.2 V,
-# -40 to 125 C in 5 C steps (signoff sim benches/runs.toml linearity --corner tt).
+# with the 1 uA bias (signoff sim benches/runs.toml linearity --corner tt). The
+# 4 uA bias fits 1.2e-6 in the same run, which moves no residual at tt, slow or
+# fast by more than 0.001 C, so the constant was kept.
 CURVATURE = 1.7e-6
 
 STEP_RANGE = (0.02, 0.15)

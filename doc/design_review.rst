@@ -66,7 +66,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The follower's step is above UT ln 8 by 6.5 % at -40 C and -0.2 % at 125 C, so the two-point trim leaves about -2.1 C at -40 C at every corner, where the plan allows 0.4 C for this term.
      - high
      - The follower has a drain cascode, its gate voltage is referred to ground (NBIAS plus the VGS of a copy of the follower), and the units steer with nMOS switches and no cascodes. A fixed second-order correction of 1.7e-6 per C, set once from typical, is part of the transfer function in ``dartherm/transfer.py``.
-     - ``signoff sim benches/runs.toml linearity --corner tt,slow,fast``: the residual after the two-point trim over -40 to 125 C at 1.08, 1.2 and 1.32 V is at worst -0.204 C at tt, -0.200 C at slow and -0.205 C at fast, against -2.69 C before. The model's trim rows are still to come.
+     - ``signoff sim benches/runs.toml linearity --corner tt,slow,fast``: the residual after the two-point trim over -40 to 125 C at 1.08, 1.2 and 1.32 V is at worst -0.192 C at tt, -0.186 C at slow and -0.196 C at fast with the 4 uA bias (-0.204, -0.200 and -0.205 C with the 1 uA bias), against -2.69 C with the first follower. The model's trim rows are still to come.
    * - 12
      - At ff, 1.08 V, 125 C the follower keeps only 0.13 V of drain-source voltage in the I state, and the drain term takes part of the step (-2.68 C after trim), while a gate voltage that follows VDD cannot also leave the sinks their headroom at ss, 1.08 V, -40 C.
      - high

@@ -35,7 +35,7 @@ XDUT VDD 0 INP INN PBIAS CLK DEC dt_comparator
 * While the SAR decides, both plates sit near VCM minus alpha times the follower step UT ln 8
 * at the run's temperature. alpha is the top-plate attenuation, the array over the array plus
 * the top-plate parasitics and the comparator input, from the plate sum in benches/droop.sp
-* (0.932 at tt, 0.937 at slow, 0.917 at fast and fast_low).
+* (0.933 at tt, 0.938 at slow, 0.919 at fast and 0.916 at ff, 1.08 V, 125 C).
 let alpha = 0.92
 op
 let vcm = v(vcm)

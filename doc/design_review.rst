@@ -95,7 +95,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
    * - 17
      - At its real decision common mode, about 64 mV below VCM at 125 C, the preamp pair leaves saturation at ff, 1.08 V, 125 C (gain 2.51, 110.7 uV of noise), and the benches pinned the input at 0.3 V.
      - high
-     - VCM is referred to ground and rises with temperature (item 13), so the pair keeps 119 mV or more of VDS above VDSAT at every corner and supply. The noise, decision, droop and offset benches take VCM from dt_bias and set their inputs to VCM minus alpha times UT ln 8 at the run's temperature, with alpha 0.92 from the droop bench (0.917 to 0.937). The leakage dummies and neutralizing capacitors were scaled down for the new input level (56 % of their first width, then 57.4 um for the drawn preamp, item 13).
+     - VCM is referred to ground and rises with temperature (item 13), so the pair keeps 119 mV or more of VDS above VDSAT at every corner and supply. The noise, decision, droop and offset benches take VCM from dt_bias and set their inputs to VCM minus alpha times UT ln 8 at the run's temperature, with alpha 0.92 from the droop bench (0.916 to 0.938). The leakage dummies and neutralizing capacitors were scaled down for the new input level (56 % of their first width, then 57.4 um for the drawn preamp, item 13).
      - The ``preamp_noise`` and ``decision_time`` rows. On the extracted comparator ``make crossings`` gives 66.8 uV of noise at ff, 1.08 V, 125 C (gain 6.65) and 60.4 to 74.0 uV over the crossing corners, and decision times of 101.8 to 105.3 ns. ``signoff sim benches/runs.toml preamp_op --schematic`` gives the margins.
    * - 18
      - VG = 10/12 VDD, so a supply change between plate release and a decision moves VS and the sampled step.

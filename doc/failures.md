@@ -92,3 +92,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - A 10 mV VDD step after the plates were released moved the fractional code by -77.9 LSB while VG was a fraction of VDD from a resistor string. With VG referred to NBIAS the shift was -1.43 LSB at tt (`signoff sim signoff/dartherm.toml supply --corner tt`), because VS still moved by 0.9 % of the step. The uncascoded pMOS mirrors that feed VG, NBIAS and the core carried the step as current, and the gate-drain capacitance of each mirror dragged PBIAS with it.
 - The core went to 4 uA, and the mirrors that feed VG, NBIAS and the core's second branch got pMOS cascodes whose gate follows VDD through a 100 kOhm and 2.1 pF filter. The NCAS branch returns into a stack of its own instead of into NBIAS. The same run gives -0.47 LSB, and the supply current at tt rose from 41.9 to 46.3 uA.
+
+## Runs outside CI
+
+- A corner run of the whole channel simulated the comparator from a GDS drawn before the leakage dummies were widened, because its Makefile target did not build the layout. The droop, corner, crossing and DAC-transfer targets, which simulate the extracted comparator, now depend on `make layout`, and the corner runs were repeated.

@@ -16,26 +16,32 @@ module dt_sar_cosim (
     logic [13:0] sum;
     logic        sum_valid;
     logic [3:0]  pointer;
+    logic        test_decision;
 
+    // test mode off
     dt_sar sar (
-        .clk        (inputs[8]),
-        .rst_n      (inputs[7]),
-        .run        (inputs[6]),
-        .dem_fix    (inputs[5]),
-        .dem_sel    (inputs[4:1]),
-        .decision   (inputs[0]),
-        .sel        (sel),
-        .top_rst    (top_rst),
-        .dac        (dac),
-        .latch_clk  (latch_clk),
-        .code       (code),
-        .code_valid (code_valid),
-        .sum        (sum),
-        .sum_valid  (sum_valid),
-        .pointer    (pointer)
+        .clk           (inputs[8]),
+        .rst_n         (inputs[7]),
+        .run           (inputs[6]),
+        .test_en       (1'b0),
+        .test_code     (10'd0),
+        .dem_fix       (inputs[5]),
+        .dem_sel       (inputs[4:1]),
+        .decision      (inputs[0]),
+        .sel           (sel),
+        .top_rst       (top_rst),
+        .dac           (dac),
+        .latch_clk     (latch_clk),
+        .code          (code),
+        .code_valid    (code_valid),
+        .sum           (sum),
+        .sum_valid     (sum_valid),
+        .pointer       (pointer),
+        .test_decision (test_decision)
     );
 
-    // The output vector stays at 32 bits because the Icarus co-simulation hangs at time zero on a wider one.
+    // The Icarus shim of d_cosim passes each port as one 32-bit VPI word, and a wider port hangs it at
+    // time zero. A second port carries any further outputs, as in dt_sar_test_cosim.
     assign outputs = {sel, top_rst, dac, latch_clk, code, code_valid};
 
 endmodule

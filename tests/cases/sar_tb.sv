@@ -7,6 +7,8 @@ module sar_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        run = 1'b0;
+    logic        test_en = 1'b0;
+    logic [9:0]  test_code = '0;
     logic        dem_fix;
     logic [3:0]  dem_sel;
     logic        decision = 1'b0;
@@ -19,6 +21,7 @@ module sar_tb;
     logic [13:0] sum;
     logic        sum_valid;
     logic [3:0]  pointer;
+    logic        test_decision;
 
     real step_lsb;                // sampled step in LSB, read from the case file
     integer cases, status, conversions, sums, errors;
@@ -61,11 +64,11 @@ module sar_tb;
 
         #1 rst_n = 1'b0;
         #9;
-        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer}) === 1'bx)
+        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
             $display("unknown output under reset");
         #990 rst_n = 1'b1;
         #100;
-        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer}) === 1'bx)
+        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
             $display("unknown output after reset");
         run = 1'b1;
         #(21 * 500 * 20);

@@ -36,13 +36,18 @@ module dt_sar (
     logic [3:0]  active;          // pointer of the conversion in progress
     logic [3:0]  rotation;        // conversions in the current sum
     logic [13:0] partial;
+    logic        stale;           // the conversion in progress began under another pointer choice
     logic [9:0]  trial;           // one-hot bit under test
     logic        fire;
 
     // POINTER CHOICE
     logic [3:0] held;             // dem_sel, with an out-of-range unit read as 0
+    logic       fix_last;
+    logic [3:0] held_last;
+    logic       choice_changed;
 
     assign held = (dem_sel < UNITS) ? dem_sel : 4'd0;
+    assign choice_changed = (dem_fix != fix_last) || (dem_fix && held != held_last);
 
     function automatic logic [3:0] next_pointer(input logic [3:0] current);
         if (dem_fix)
@@ -66,7 +71,10 @@ module dt_sar (
             active        <= '0;
             rotation      <= '0;
             partial       <= '0;
+            stale         <= 1'b0;
             trial         <= '0;
+            fix_last      <= 1'b0;
+            held_last     <= '0;
             sel           <= 9'b1;
             top_rst       <= 1'b1;
             dac           <= '1;
@@ -80,6 +88,15 @@ module dt_sar (
         end else begin
             code_valid <= 1'b0;
             sum_valid  <= 1'b0;
+            fix_last   <= dem_fix;
+            held_last  <= held;
+
+            // A new pointer choice restarts the sum, and the conversion in progress stays out of it.
+            if (choice_changed) begin
+                partial  <= '0;
+                rotation <= '0;
+                stale    <= 1'b1;
+            end
 
             if (phase == FORCE)
                 test_decision <= decision;
@@ -100,6 +117,7 @@ module dt_sar (
                         top_rst <= 1'b1;
                         dac     <= '1;
                         fire    <= 1'b0;
+                        stale   <= 1'b0;
                         if (dem_fix) begin
                             active <= held;
                             sel    <= one_hot(held);
@@ -107,9 +125,11 @@ module dt_sar (
                             sel <= one_hot(active);
                         end
                         if (test_en || run) begin
-                            phase   <= SAMPLE;
-                            count   <= '0;
-                            testing <= test_en;
+                            phase    <= SAMPLE;
+                            count    <= '0;
+                            testing  <= test_en;
+                            partial  <= '0;
+                            rotation <= '0;
                         end
                     end
 
@@ -157,7 +177,11 @@ module dt_sar (
                             code       <= ~dac;
                             code_valid <= 1'b1;
                             pointer    <= active;
-                            if (rotation == UNITS - 1) begin
+                            stale      <= 1'b0;
+                            if (stale || choice_changed) begin
+                                partial  <= '0;
+                                rotation <= '0;
+                            end else if (rotation == UNITS - 1) begin
                                 sum       <= partial + {4'd0, ~dac};
                                 sum_valid <= 1'b1;
                                 partial   <= '0;

@@ -13,9 +13,10 @@ CREF vref 0 100p
 VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 RCLK clk_source clk 50
 VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
-* The logic idles with the plates on VCM until 15 us, so the first conversion starts from settled bias nodes
-* and not from the operating point, which the bridges solve with unknown logic levels.
-VRUN run 0 pwl(0 0 15u 0 15.001u {vdd})
+* run rises with reset. The logic's settle count holds the plates on VCM until 20.6 us, so the first
+* conversion starts from settled bias nodes and not from the operating point, which the bridges solve with
+* unknown logic levels.
+VRUN run 0 pwl(0 0 300n 0 301n {vdd})
 VLOW low 0 0
 
 * LOGIC AND CHANNEL
@@ -24,7 +25,7 @@ VDIG vdig 0 {vdd}
 
 .control
 save v(vdd) v(xchannel.vs) v(xchannel.topd) v(xchannel.tops) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 2n 26.2u
+tran 2n 31.7u
 
 * sentinels: a measure that finds no event leaves them at -1
 let t_valid = -1

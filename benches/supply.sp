@@ -3,10 +3,10 @@
 .include $ROOT/cells/dt_channel.spice
 
 * SUPPLIES AND REFERENCE
-* The channel runs at 1.1 VDD, then at 0.9 VDD. The third conversion sees VDD rise by 10 mV at 59.85 us,
-* after its plates are released at 59.6 us and before its first decision at 60.85 us, as a supply
+* The channel runs at 1.1 VDD, then at 0.9 VDD. The third conversion sees VDD rise by 10 mV at 65.35 us,
+* after its plates are released at 65.1 us and before its first decision at 66.35 us, as a supply
 * disturbed by the power amplifier would. The logic stays on its own 1.2 V supply.
-VDD vdd_source 0 pwl(0 {1.1*vdd} 26u {1.1*vdd} 27u {0.9*vdd} 59.85u {0.9*vdd} 59.87u {0.9*vdd+0.01})
+VDD vdd_source 0 pwl(0 {1.1*vdd} 31.5u {1.1*vdd} 32.5u {0.9*vdd} 65.35u {0.9*vdd} 65.37u {0.9*vdd+0.01})
 RDD vdd_source vdd 1
 VDIG vdig 0 {vdd}
 VREFSRC vref_source 0 {vref}
@@ -17,10 +17,10 @@ CREF vref 0 100p
 VCLK clk_source 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 RCLK clk_source clk 50
 VRSTN rstn 0 pwl(0 0 300n 0 301n {vdd})
-* The logic idles until 15 us so the first conversion starts from settled bias nodes. It idles again
-* through the supply step and starts the second conversion 18 us after it, once VG and VCM have settled.
-* The third conversion follows the second.
-VRUN run 0 pwl(0 0 15u 0 15.001u {vdd} 24u {vdd} 24.001u 0 45u 0 45.001u {vdd})
+* run rises with reset, and the logic's settle count holds the first conversion until 20.6 us, so it
+* starts from settled bias nodes. The logic idles again through the supply step and starts the second
+* conversion 18 us after it, once VG and VCM have settled. The third conversion follows the second.
+VRUN run 0 pwl(0 0 300n 0 301n {vdd} 29.5u {vdd} 29.501u 0 50.5u 0 50.501u {vdd})
 VLOW low 0 0
 
 * LOGIC AND CHANNEL
@@ -28,7 +28,7 @@ VLOW low 0 0
 
 .control
 save v(vdd) v(vdig) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xchannel.vs) v(xchannel.topd) v(xchannel.tops) v(rst) v(d9)
-tran 2n 66.7u
+tran 2n 72.2u
 
 let half = 0.6
 let high_code = -1
@@ -94,13 +94,13 @@ foreach edge 1 2 3
   end
 end
 
-meas tran supply_high find v(vdd) at=20u
-meas tran supply_low find v(vdd) at=50u
+meas tran supply_high find v(vdd) at=25.5u
+meas tran supply_low find v(vdd) at=55.5u
 
 * SUPPLY STEP INSIDE THE HOLD
 let t_release = -1
 meas tran t_release when v(rst)=$&half fall=3
-if t_release < 0 | t_release > 59.85e-6 | t_msb < 59.87e-6
+if t_release < 0 | t_release > 65.35e-6 | t_msb < 65.37e-6
   echo "error: the supply step does not lie inside the hold of the third conversion"
   quit 1
 end

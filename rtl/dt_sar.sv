@@ -25,6 +25,7 @@ module dt_sar (
 
     localparam int SAMPLE_CYCLES = 8;
     localparam int STEP_CYCLES = 2;
+    localparam int SETTLE_CYCLES = 40;
     localparam int BITS = 10;
     localparam int UNITS = 9;
 
@@ -32,6 +33,7 @@ module dt_sar (
 
     phase_t      phase;
     logic [3:0]  count;
+    logic [5:0]  settle;          // cycles since reset, up to SETTLE_CYCLES
     logic        testing;         // the sequence in progress is a test sequence
     logic [3:0]  active;          // pointer of the conversion in progress
     logic [3:0]  rotation;        // conversions in the current sum
@@ -60,13 +62,15 @@ module dt_sar (
     endfunction
 
     // SEQUENCE
-    // In IDLE test_en takes precedence over run. A conversion sequence looks at test_en only when a
-    // conversion ends, and returns to IDLE if it is high. A test sequence ignores run and ends at the first
-    // rising edge that sees test_en low, in any phase.
+    // After reset the logic idles for SETTLE_CYCLES (20 us), so the bias and VCM settle before the first
+    // sample whatever run and test_en do. In IDLE test_en takes precedence over run. A conversion
+    // sequence looks at test_en only when a conversion ends, and returns to IDLE if it is high. A test
+    // sequence ignores run and ends at the first rising edge that sees test_en low, in any phase.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= IDLE;
             count         <= '0;
+            settle        <= '0;
             testing       <= 1'b0;
             active        <= '0;
             rotation      <= '0;
@@ -90,6 +94,8 @@ module dt_sar (
             sum_valid  <= 1'b0;
             fix_last   <= dem_fix;
             held_last  <= held;
+            if (settle != SETTLE_CYCLES)
+                settle <= settle + 6'd1;
 
             // A new pointer choice restarts the sum, and the conversion in progress stays out of it.
             if (choice_changed) begin
@@ -124,7 +130,7 @@ module dt_sar (
                         end else begin
                             sel <= one_hot(active);
                         end
-                        if (test_en || run) begin
+                        if (settle == SETTLE_CYCLES && (test_en || run)) begin
                             phase    <= SAMPLE;
                             count    <= '0;
                             testing  <= test_en;

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from dartherm import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests" / "cases" / "sar_tb.sv", ROOT / "rtl" / "dt_sar.sv"]
 
@@ -73,3 +75,48 @@ def test_missing_case_file_fails(tmp_path):
     result = subprocess.run(["vvp", "-n", "sar.vvp"], cwd=tmp_path, capture_output=True, text=True)
     assert "error: no steps.txt" in result.stdout
     assert not conversions(result.stdout.splitlines())
+
+
+# CO-SIMULATION WRAPPERS
+
+WRAPPERS = [ROOT / "tests" / "cases" / "cosim_tb.sv", ROOT / "benches" / "dt_sar_cosim.sv",
+            ROOT / "benches" / "dt_sar_test_cosim.sv", ROOT / "rtl" / "dt_sar.sv"]
+
+
+def test_wrappers_agree_and_force_codes(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    subprocess.run(["iverilog", "-g2012", "-s", "cosim_tb", "-o", "cosim.vvp"] + [str(path) for path in WRAPPERS],
+                   cwd=tmp_path, check=True)
+    lines = subprocess.run(["vvp", "-n", "cosim.vvp"], cwd=tmp_path, capture_output=True, text=True,
+                           check=True).stdout.splitlines()
+    assert not [line for line in lines if line.startswith("error")]
+    assert "code 590" in lines
+    done = [line.split() for line in lines if line.startswith("done")]
+    assert done, "the wrapper bench did not finish"
+    assert int(done[0][1]) >= 15 and int(done[0][4]) == 0
+
+
+# LOGIC BENCH SCRIPT
+
+def test_figure_lines_are_read_once():
+    assert logic.figure(["checks = 12", "failures = 0"], "failures") == 0
+    with pytest.raises(logic.BenchError):
+        logic.figure(["checks = 12"], "failures")
+    with pytest.raises(logic.BenchError):
+        logic.figure(["failures = 0", "failures = 0"], "failures")
+
+
+def test_logic_bench_without_icarus_fails(monkeypatch, capsys):
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
+    assert logic.main() == 1
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_logic_bench_that_cannot_compile_fails(monkeypatch, tmp_path, capsys):
+    for source in ("dt_sar_model.sv", "dt_sar_tb.sv", "dt_sar_reset_tb.sv"):
+        (tmp_path / source).write_text("module broken (;\n")
+    monkeypatch.setattr(logic, "BENCHES", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() == 1
+    assert "failures =" not in capsys.readouterr().out

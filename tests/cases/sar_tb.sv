@@ -70,8 +70,9 @@ module sar_tb;
         #100;
         if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
             $display("unknown output after reset");
+        // the settle count of 40 cycles, then twenty conversions
         run = 1'b1;
-        #(21 * 500 * 20);
+        #(40 * 500 + 21 * 500 * 20);
         $display("done %0d conversions", conversions);
         $finish;
     end

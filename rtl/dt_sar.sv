@@ -212,7 +212,7 @@ module dt_sar (
                         end
                     end
 
-                    // one forced compare a cycle, registered at the next rising edge
+                    // one forced compare a cycle, of the test_code seen at the edge that begins it
                     FORCE: begin
                         dac  <= ~test_code;
                         fire <= 1'b1;

@@ -1,5 +1,3 @@
-"""Logic bench and reset test of dt_sar in Icarus Verilog, printing failures and unknown_outputs."""
-
 import os
 import re
 import shutil

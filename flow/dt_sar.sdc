@@ -23,9 +23,9 @@ set_output_delay -clock clk -clock_fall -max [expr {0.4 * $clk_period}] [all_out
 set_output_delay -clock clk -min 0 -add_delay [all_outputs]
 
 # RESET
-# rst_n is asynchronous and is released while the block is idle, where a register that misses the edge
-# takes its idle value one cycle later. Its release gets no removal check, and its tree must reach every
-# register within one period.
+# rst_n is asynchronous. After its release the block idles through its settle count, so a register that
+# misses the first edge takes its idle value, or the count its first step, one cycle later. The release gets
+# no removal check, and the reset tree must reach every register within one period.
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

@@ -19,7 +19,8 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the clock tree too, so the leaves are clustered by eight.
+# Liberty's fanout limit of 8 binds the clock tree too, so the leaves are clustered by eight and the
+# root is buffered every 100 um.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

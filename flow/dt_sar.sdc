@@ -16,9 +16,10 @@ set_input_delay -clock clk -max [expr {0.8 * $clk_period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
 
 # OUTPUTS
-# The analog side uses the controls when the latch fires, so outputs are timed against the falling edge and
-# must leave 40 % of the period to settle. This also times the latch clock, which is clk gated and comes out
-# with the falling edge, as data. Hold is checked at the rising edge, where the host samples.
+# The analog side uses the controls when the latch fires, so outputs are timed against the falling edge,
+# with 40 % of the period before it left to settle. This also times the latch clock, which is clk gated by
+# a register and rises with the falling edge, as data. Hold is checked at the rising edge, where the host
+# samples.
 set_output_delay -clock clk -clock_fall -max [expr {0.4 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0 -add_delay [all_outputs]
 

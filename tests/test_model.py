@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from dartherm import blocks, model, transfer
+
+GRID = np.arange(-40.0, 126.0, 5.0)
+COMPARATOR = np.array([-40.0, 60.0, 125.0])
+UNIT_CURRENT = 0.5e-6
+
+
+def synthetic_part(errors=None, noise=0.0, alpha=0.9, offset=0.0):
+    """An ideal follower (step UT ln ratio), an exact binary array and a comparator of known offset and noise."""
+    errors = np.zeros(model.UNITS) if errors is None else np.asarray(errors)
+    currents = np.outer(np.ones_like(GRID), UNIT_CURRENT * (1 + errors))
+    ratio = (currents.sum(axis=1) - currents[:, 0]) / currents[:, 0]
+    step = model.thermal_voltage(GRID) * np.log(ratio)
+    lsb = 0.87 / 1024
+    zeros = np.zeros_like(GRID)
+    flat = np.zeros(3)
+    return model.Part(
+        temperatures=GRID, step={1.08: step, 1.2: step, 1.32: step}, unit_currents=currents,
+        unit_currents_alone=currents,
+        weights=lsb * 2.0 ** np.arange(model.BITS), array_scale=np.ones(3), alpha_sample=np.full(3, alpha),
+        plate_topd=3.5e-12, plate_tops=3.5e-12, leakage_topd=zeros, leakage_tops=zeros,
+        follower_sample=zeros, follower_decision=zeros, comparator_temperatures=COMPARATOR,
+        preamp_offset={supply: flat + offset for supply in (1.08, 1.2, 1.32)},
+        preamp_gain={supply: flat + 6.0 for supply in (1.08, 1.2, 1.32)},
+        preamp_noise=flat + noise ** 2, latch_offset=flat, latch_noise=flat)
+
+
+def test_dem_residual_matches_closed_form():
+    errors = np.array([0.012, -0.008, 0.003, -0.015, 0.009, 0.0, -0.004, 0.011, -0.008])
+    part = synthetic_part(errors - errors.mean())
+    shares = 1 + (errors - errors.mean())
+    point = 60.0
+    ut = model.thermal_voltage(point)
+    average = np.mean([model.follower_step(part, point, 1.2, pointer) for pointer in range(model.UNITS)])
+    exact = ut * np.mean(np.log((shares.sum() - shares) / shares))
+    assert average == pytest.approx(exact, rel=1e-9)
+    square = np.mean((errors - errors.mean()) ** 2)
+    assert average - ut * np.log(8) == pytest.approx(ut * 63 / 128 * square, rel=0.05)
+    single = model.follower_step(part, point, 1.2, 3) - ut * np.log(8)
+    assert abs(single) > 20 * abs(average - ut * np.log(8))
+
+
+def test_ratio_error_has_sign_of_unit_error():
+    errors = np.array([0.01, -0.01, 0, 0, 0, 0, 0, 0, 0])
+    part = synthetic_part(errors)
+    assert model.ratio_error(part, 27.0, 0) == pytest.approx((8 - 0.01) / (8 * 1.01) - 1, rel=1e-9)
+    assert model.ratio_error(part, 27.0, 1) == pytest.approx((8 + 0.01) / (8 * 0.99) - 1, rel=1e-9)
+
+
+def test_linear_sensor_trims_to_zero():
+    part = synthetic_part(offset=1e-3)
+    terms = model.systematic_terms(part, curvature=0.0)
+    for values in terms.values():
+        assert max(abs(value) for value in values.values()) < 1e-6
+
+
+def test_offset_drift_is_not_trimmed():
+    part = synthetic_part()
+    part.preamp_offset = {supply: np.array([0.0, 0.0, 0.0]) for supply in (1.2, 1.08)}
+    part.preamp_offset[1.32] = np.array([1e-4, 1e-4, 1e-4])
+    terms = model.systematic_terms(part, curvature=0.0)["comparator_offset"]
+    lsb = model.VREF * part.weights[0]
+    gain, _ = model.two_point_trim(part)
+    assert gain == pytest.approx(model.ideal_gain() * 0.87 / 0.9, rel=1e-3)
+    expected = -gain * model.UNITS * 1e-4 / lsb
+    assert terms[(125.0, 1.32)] == pytest.approx(expected, rel=0.02)
+    assert terms[(125.0, 1.08)] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_codes_are_floor_of_threshold():
+    part = synthetic_part()
+    for point in (-40.0, 30.0, 125.0):
+        level = model.threshold(part, point, 1.2, 0)
+        assert model.convert(part, point, 1.2, 0)[0] == int(np.floor(level))
+
+
+def test_dithered_reading_averages_to_trim_estimator():
+    # With one LSB of noise a sum of nine codes averages 9 x - 4.5, which the trim
+    # point x - 0.5 of each pointer reproduces (design review finding 9).
+    part = synthetic_part(noise=0.87e-4)
+    random = np.random.default_rng(7)
+    codes = model.convert(part, 60.0, 1.2, 0, random, count=20000)
+    expected = model.trim_point(part, 60.0, 0)
+    assert codes.mean() == pytest.approx(expected, abs=0.03)
+    assert codes.mean() - model.threshold(part, 60.0, 1.2, 0) == pytest.approx(-0.5, abs=0.03)
+
+
+def test_population_has_known_three_sigma():
+    sigma_volts = 2 * 0.87e-4
+    part = synthetic_part(noise=sigma_volts)
+    found = []
+    for seed in range(300):
+        errors, _ = model.errors(part, np.random.default_rng(seed), trim_decisions=10 ** 6)
+        found.append(errors[(125.0, 1.32)])
+    lsb = model.VREF * part.weights[0]
+    gain, _ = model.two_point_trim(part)
+    reading = gain * np.sqrt(model.UNITS) * np.hypot(sigma_volts / lsb, np.sqrt(1 / 12))
+    assert 3 * np.std(found) == pytest.approx(3 * reading, rel=0.15)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_table(tmp_path / "steps.txt", ["vs"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text(" temp-sweep vs\n-4.0e+01 4.4e-01\n-3.5e+01 nan\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_table(path, ["vs"])
+    path.write_text(" temp-sweep vs\n-4.0e+01 4.4e-01\n-3.5e+01 0.4x\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_table(path, ["vs"])
+    path.write_text(" temp-sweep vcm\n-4.0e+01 4.4e-01\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_table(path, ["vs"])
+
+
+def test_echoed_values_must_appear_once():
+    log = "weight_0 = 8.5e-4\nweight_1 = 1.7e-3\nweight_1 = 1.7e-3\nweight_2 = nan\n"
+    assert blocks.read_values(log, ["weight_0"]) == {"weight_0": 8.5e-4}
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_values(log, ["weight_1"])
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_values(log, ["weight_2"])
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_values(log, ["weight_3"])
+
+
+def test_latch_noise_known_value():
+    # 4 kT / 1e-14 s*S at 27 C is (1.29 mV)^2, and the reset term of 5 fF adds 2 kT C / area^2
+    energy = model.BOLTZMANN * (27 + model.KELVIN)
+    value = blocks.latch_noise(27.0, 1e-14, 5e-15 * blocks.LATCH_WINDOW_VOLTS)
+    assert value == pytest.approx(4 * energy / 1e-14 + 2 * energy * 5e-15 / 1e-28, rel=1e-9)
+    assert np.sqrt(4 * energy / 1e-14) == pytest.approx(1.287e-3, rel=1e-3)
+
+
+def test_cds_weight():
+    frequency = np.array([0.0, 1 / 4e-6, 1 / 2e-6, 1e9])
+    weight = blocks.cds_half_weight(frequency, 2e-6)
+    assert weight == pytest.approx([0.0, 2.0, 0.0, 1.0], abs=1e-12)

@@ -5,7 +5,7 @@ CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots dac-transfer droop linearity sensor-noise junction-op msf-inversion sensor-op corners crossings clean
+.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots datasheet-plots model logic flow ramp dac-transfer droop linearity sensor-noise junction-op msf-inversion sensor-op corners crossings clean
 
 setup: $(VENV)/.installed rtl
 
@@ -51,6 +51,20 @@ tables: setup
 plots: setup
 	$(PY) -m dartherm.plot_conversion
 
+# The model at every corner with 25 parts, and the agreement runs, for the datasheet's curves
+datasheet-plots: setup layout
+	$(PY) -m dartherm.plot_datasheet
+
+# SINGLE BENCHES
+model: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/runs/model_tt
+
+logic: setup
+	signoff sim $(CONFIG) logic --out build/runs/logic
+
+flow: setup
+	signoff sim $(CONFIG) flow --out build/runs/flow
+
 # RUNS OUTSIDE CI
 # Each run has its own folder, so that two can go at once. Runs with the comparator in them build its
 # layout first, because they simulate its extraction.
@@ -72,6 +86,9 @@ sensor-noise: setup
 
 junction-op: setup
 	$(SIM) junction_op --corner tt --out build/runs/junction_op
+
+ramp: setup layout
+	$(SIM) channel_ramp --corner tt --out build/runs/ramp
 
 sensor-op: setup
 	$(SIM) sensor_op --corner slow,fast_low --at temp=-40,125 --out build/runs/sensor_op

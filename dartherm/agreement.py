@@ -6,7 +6,9 @@ from pathlib import Path
 
 from dartherm import blocks, model
 
-CHANNEL = blocks.ROOT / "benches" / "channel.sp"
+# The conversion runs from a supply ramp. From the operating point every logic output is low, so no
+# unit feeds the follower, and at tt and -40 C the transient cannot solve that state.
+CHANNEL = blocks.ROOT / "benches" / "channel_ramp.sp"
 POINTER = 0
 
 
@@ -23,7 +25,7 @@ def rooted(text):
 
 
 def channel_deck(header, netlist):
-    """benches/channel.sp with the run's models and cells, as signoff would give them."""
+    """The channel deck with the run's models and cells, as signoff would give them."""
     lines = rooted(CHANNEL.read_text()).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 

@@ -169,15 +169,19 @@ def sensor(folder, header, netlist):
 # ARRAY
 
 def array(folder, header, netlist, temperatures, step, bias):
-    def levels(point):
+    def levels(point, geometry):
+        """Bias levels, and the plates both half a step below VCM or, as in the first bit cycles,
+        TOPD at VCM and TOPS a whole step below."""
+        drop = 0.83 * float(np.interp(point, temperatures, step[1.2]))
+        topd, tops = (drop / 2, drop / 2) if geometry == "middle" else (0.0, drop)
         return (f"alter vpbias dc = {np.interp(point, temperatures, bias['pbias']):.6f}",
                 f"alter vvcm dc = {np.interp(point, temperatures, bias['vcm']):.6f}",
-                f"alter vdrop dc = {0.9 * float(np.interp(point, temperatures, step[1.2])):.6f}")
+                f"alter vdropd dc = {topd:.6f}", f"alter vdrops dc = {tops:.6f}")
 
     over = []
     for point in COMPARATOR_TEMPERATURES:
         tag = tag_of(point)
-        over += [f"option temp = {point:g}", *levels(point),
+        over += [f"option temp = {point:g}", *levels(point, "middle"),
                  "alter vref ac = 1", "ac lin 1 10k 10k",
                  "let value = real(v(topd)) - real(v(tops))", f'echo "array_{tag} = $&value"',
                  "alter vref ac = 0", "alter vvs ac = 1", "ac lin 1 10k 10k",
@@ -186,13 +190,13 @@ def array(folder, header, netlist, temperatures, step, bias):
     leakage = []
     for point in LEAKAGE_TEMPERATURES:
         tag = tag_of(point)
-        leakage += [f"option temp = {point:g}", *levels(point), "op",
+        leakage += [f"option temp = {point:g}", *levels(point, "first"), "op",
                     "let value = i(vhd)", f'echo "leak_topd_{tag} = $&value"',
                     "let value = i(vhs)", f'echo "leak_tops_{tag} = $&value"']
     room = 27.0
-    pbias, vcm, drop = (line.split()[-1] for line in levels(room))
+    pbias, vcm, topd, tops = (line.split()[-1] for line in levels(room, "middle"))
     log = run_deck("array.sp", folder, {
-        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "PBIAS": pbias, "VCM": vcm, "DROP": drop,
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "PBIAS": pbias, "VCM": vcm, "DROPD": topd, "DROPS": tops,
         "TEMPERATURES": "\n".join(over) + "\n", "LEAKAGE": "\n".join(leakage) + "\n"})
 
     names = ["plate_topd_f", "plate_tops_f"] + [f"weight_{bit}" for bit in range(model.BITS)]

@@ -39,6 +39,22 @@ def report(part, random):
             print(f"droop_last_bit_{transfer.label(point, supply)}_uv = {model.hold_droop(part, point)[-1] * 1e6:.3f}")
 
 
+CURVE_TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
+
+
+def write_curves(part, random, path):
+    """Code and error after trim over temperature, one reading each, for the datasheet's plots."""
+    gain, offset = model.two_point_trim(part, random)
+    rows = []
+    for point in CURVE_TEMPERATURES:
+        code = np.mean([model.threshold(part, point, 1.2, pointer) for pointer in range(model.UNITS)])
+        errors = [model.read_temperature(model.reading(part, point, supply, random), gain, offset) - point
+                  for supply in (1.08, 1.2, 1.32)]
+        rows.append([point, code] + errors)
+    header = "temperature code_1v20 error_1v08 error_1v20 error_1v32"
+    np.savetxt(path, np.array(rows), fmt="%.5f", header=header, comments="")
+
+
 def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     try:
@@ -49,6 +65,7 @@ def main():
     # Without mismatch signoff gives no seed, and the draws start from zero.
     random = np.random.default_rng(int(seed) if seed.isdigit() else 0)
     report(part, random)
+    write_curves(part, random, blocks.environment()[0] / "curves.txt")
     return 0
 
 

@@ -41,22 +41,24 @@ Cw_TOPS tops 0 5f
 * The released plates are held at their hold levels through LHD and LHS, which pin
 * them at dc, where the leakage into each plate is read from VHD and VHS, and leave
 * them floating at 10 kHz. With resistors of 1 TOhm instead, each operating point
-* took thousands of iterations. TOPD sits at VCM and TOPS one attenuated step
-* lower, as in the first bit cycles.
-EHD hold_d 0 vcm 0 1
+* took thousands of iterations. VDROPD and VDROPS set each plate below VCM.
+EHD hold_d_top 0 vcm 0 1
+VDROPD hold_d_top hold_d @DROPD@
 VHD hold_d pin_d 0
 LHD pin_d topd 1e8
 EHS hold_s_top 0 vcm 0 1
-VDROP hold_s_top hold_s @DROP@
+VDROPS hold_s_top hold_s @DROPS@
 VHS hold_s pin_s 0
 LHS pin_s tops 1e8
 IACD 0 topd dc 0 ac 0
 IACS 0 tops dc 0 ac 0
 
 .control
-* All ac runs are at 10 kHz. The preamp's pair couples a part of each plate's
-* swing onto the other through its tail, so every response is read as the
-* difference TOPD - TOPS, in phase.
+* All ac runs are at 10 kHz with both plates half an attenuated step below VCM.
+* Both plates travel from VCM to one step below it during a conversion, TOPS by
+* the step and TOPD by the DAC, so their nonlinear parasitics weigh the same at
+* that midpoint. The preamp's pair couples a part of each plate's swing onto the
+* other through its tail, so every response is read as TOPD - TOPS, in phase.
 option temp = 27
 
 * TOTAL PLATE CAPACITANCE

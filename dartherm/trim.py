@@ -58,6 +58,11 @@ def flip_code(decide, pointer=0, budget=FLIP_DECISIONS):
     return below
 
 
+def flip_threshold(decide, pointer=0, budget=FLIP_DECISIONS):
+    """50% threshold of a noise-free comparator, taken half an LSB above its flip code."""
+    return flip_code(decide, pointer, budget) + 0.5
+
+
 # COUNTED SEARCH
 def fraction_of_ones(counted, pointer, code, counts):
     return sum(counted(pointer, code) for _ in range(counts)) / counts

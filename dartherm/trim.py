@@ -12,7 +12,10 @@ CODES = transfer.CODES
 FLIP_DECISIONS = math.ceil(math.log2(CODES + 1))
 
 # Production counting: decisions per code, codes on either side of the coarse flip, and a bound on
-# all decisions of one pointer, window widening included.
+# all decisions of one pointer, window widening included. With the noise budget's 1.2 LSB at the
+# comparator, 64 decisions a code leave 0.1 LSB rms on each pointer's threshold (computed, not
+# simulated), so a trim point carries 0.12 C at 3 sigma once extrapolated to -40 C, inside the
+# 0.25 C that the error budget gives it.
 COUNTS = 64
 WINDOW = 6
 POINTER_BUDGET = 2000
@@ -70,6 +73,9 @@ def fraction_of_ones(counted, pointer, code, counts):
 
 def threshold(decide, pointer, counts=COUNTS, window=WINDOW, budget=POINTER_BUDGET):
     """50% threshold in LSB of one pointer, from decisions counted at codes around a coarse flip.
+
+    Every decision should come from a fresh sample, so that the noise frozen at sampling averages
+    out along with the comparator's own.
 
     The window is widened until every decision at its lowest code is 1 and every decision at its
     highest code is 0. The sum of the fractions of ones then counts the codes below the threshold,

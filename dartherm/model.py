@@ -1,8 +1,9 @@
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 
-from dartherm import transfer
+from dartherm import transfer, trim
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -57,10 +58,14 @@ def thermal_voltage(temperature):
     return BOLTZMANN * (temperature + KELVIN) / CHARGE
 
 
+@lru_cache(maxsize=4096)
+def polynomial(points, values):
+    return np.polyfit(points, values, min(len(points) - 1, 2))
+
+
 def interpolate(points, values, temperature):
     """Quadratic through three points, linear through two, exact at each."""
-    order = min(len(points) - 1, 2)
-    return float(np.polyval(np.polyfit(points, values, order), temperature))
+    return float(np.polyval(polynomial(tuple(map(float, points)), tuple(map(float, values))), temperature))
 
 
 # SENSOR
@@ -196,10 +201,11 @@ def convert(part, temperature, supply, pointer, random=None, count=1):
     if random is not None:
         frozen = random.normal(0.0, frozen_noise(part, temperature), count)
         decisions = random.normal(0.0, decision_noise(part, temperature, supply), (count, BITS))
+    levels = bit_levels(part, np.arange(1 << BITS), temperature)
     codes = np.zeros(count, dtype=int)
     for bit in range(BITS):
         trial = codes | (1 << (BITS - 1 - bit))
-        difference = signal + frozen + droop[bit] + decisions[:, bit] - bit_levels(part, trial, temperature)
+        difference = signal + frozen + droop[bit] + decisions[:, bit] - levels[trial]
         codes = np.where(difference > threshold, trial, codes)
     return codes
 
@@ -237,23 +243,37 @@ def reading(part, temperature, supply, random=None):
 
 # TRIM
 
-def trim_point(part, temperature, pointer, random=None, decisions=64):
+def search_oracle(part, temperature, random):
+    """Decisions of the test mode at a forced code, each on a fresh sample, as the trim search sees them."""
+    supply = transfer.TRIM_SUPPLY
+    signals = [attenuation(part, temperature) * follower_step(part, temperature, supply, pointer)
+               for pointer in range(UNITS)]
+    levels = bit_levels(part, np.arange(1 << BITS), temperature)
+    droop = hold_droop(part, temperature)[-1]
+    offset = comparator_offset(part, temperature, supply)
+    frozen, decision = frozen_noise(part, temperature), decision_noise(part, temperature, supply)
+
+    def decide(pointer, code):
+        noise = random.normal(0.0, frozen) + random.normal(0.0, decision)
+        return int(signals[pointer] + droop + noise - levels[code] > offset)
+
+    return decide
+
+
+def trim_point(part, temperature, pointer, random=None):
     """50% threshold minus 0.5 LSB, as a conversion averages to (design review finding 9).
 
-    The search counts decisions over fresh samples, so its noise is that of one
-    conversion over the square root of the decisions it spends near the threshold."""
-    point = threshold(part, temperature, transfer.TRIM_SUPPLY, pointer) - 0.5
+    With noise the trim procedure's own counted search runs against the model's comparator."""
     if random is None:
-        return point
-    sigma = np.hypot(frozen_noise(part, temperature), decision_noise(part, temperature, transfer.TRIM_SUPPLY))
-    return point + random.normal(0.0, sigma / average_lsb(part, temperature) / np.sqrt(decisions))
+        return threshold(part, temperature, transfer.TRIM_SUPPLY, pointer) - 0.5
+    return trim.point(trim.threshold(search_oracle(part, temperature, random), pointer))
 
 
-def two_point_trim(part, random=None, decisions=64):
+def two_point_trim(part, random=None):
     """Gain and offset of T = gain sum + offset from the trim points at 30 and 100 C, 1.2 V."""
-    sums = [sum(trim_point(part, point, pointer, random, decisions) for pointer in range(UNITS))
-            for point in transfer.TRIM_TEMPERATURES]
-    return transfer.fit_trim(sums)
+    points = {point: sum(trim_point(part, point, pointer, random) for pointer in range(UNITS))
+              for point in transfer.TRIM_TEMPERATURES}
+    return trim.coefficients(points)
 
 
 def ideal_gain():
@@ -261,9 +281,9 @@ def ideal_gain():
     return VREF / (UNITS * 1024 * BOLTZMANN / CHARGE * np.log(8))
 
 
-def one_point_trim(part, random=None, decisions=64):
+def one_point_trim(part, random=None):
     """Offset at 30 C with the ideal gain."""
-    total = sum(trim_point(part, ONE_POINT_TRIM, pointer, random, decisions) for pointer in range(UNITS))
+    total = sum(trim_point(part, ONE_POINT_TRIM, pointer, random) for pointer in range(UNITS))
     gain = ideal_gain()
     return gain, ONE_POINT_TRIM - gain * total
 
@@ -274,14 +294,21 @@ def read_temperature(value, gain, offset, curvature=transfer.CURVATURE):
 
 # ERROR BUDGET
 
-def errors(part, random, trim_decisions=64):
-    """Signed errors at the eight row points after two-point trim, and at both one-point points."""
-    gain, offset = two_point_trim(part, random, trim_decisions)
+def errors(part, random, coefficients=None, trim_noise=True):
+    """Signed errors at the eight row points after two-point trim, and at both one-point points.
+
+    The two-point coefficients are searched on the part, or read from a file that the trim
+    procedure wrote."""
+    trim_random = random if trim_noise else None
+    if coefficients is None:
+        gain, offset = two_point_trim(part, trim_random)
+    else:
+        gain, offset = trim.load_coefficients(coefficients)
     found = {}
     for supply in ROW_SUPPLIES:
         for point in ROW_TEMPERATURES:
             found[(point, supply)] = read_temperature(reading(part, point, supply, random), gain, offset) - point
-    gain, offset = one_point_trim(part, random, trim_decisions)
+    gain, offset = one_point_trim(part, trim_random)
     one_point = {point: read_temperature(reading(part, point, transfer.TRIM_SUPPLY, random), gain, offset, 0.0) - point
                  for point in ONE_POINT_TEMPERATURES}
     return found, one_point

@@ -3,11 +3,14 @@ import sys
 
 import numpy as np
 
-from dartherm import blocks, model, transfer
+from dartherm import blocks, model, transfer, trim
 
 
-def report(part, random):
-    errors, one_point = model.errors(part, random)
+def report(part, random, folder):
+    # The part's coefficients go through a file, as they go from the tester to the host.
+    coefficients = folder / "trim.json"
+    trim.write_coefficients(coefficients, *model.two_point_trim(part, random))
+    errors, one_point = model.errors(part, random, coefficients)
     for (point, supply), error in errors.items():
         print(f"error_{transfer.label(point, supply)}_c = {error:.4f}")
     for point, error in one_point.items():
@@ -64,8 +67,9 @@ def main():
         return 1
     # Without mismatch signoff gives no seed, and the draws start from zero.
     random = np.random.default_rng(int(seed) if seed.isdigit() else 0)
-    report(part, random)
-    write_curves(part, random, blocks.environment()[0] / "curves.txt")
+    folder = blocks.environment()[0]
+    report(part, random, folder)
+    write_curves(part, random, folder / "curves.txt")
     return 0
 
 

@@ -8,7 +8,7 @@ COMPARATOR = np.array([-40.0, 60.0, 125.0])
 UNIT_CURRENT = 0.5e-6
 
 
-def synthetic_part(errors=None, noise=0.0, alpha=0.9, offset=0.0):
+def synthetic_part(errors=None, noise=0.0, alpha=0.9, offset=0.0, frozen=0.0):
     """An ideal follower (step UT ln ratio), an exact binary array and a comparator of known offset and noise."""
     errors = np.zeros(model.UNITS) if errors is None else np.asarray(errors)
     currents = np.outer(np.ones_like(GRID), UNIT_CURRENT * (1 + errors))
@@ -22,7 +22,7 @@ def synthetic_part(errors=None, noise=0.0, alpha=0.9, offset=0.0):
         unit_currents_alone=currents,
         weights=lsb * 2.0 ** np.arange(model.BITS), array_scale=np.ones(3), alpha_sample=np.full(3, alpha),
         plate_topd=3.5e-12, plate_tops=3.5e-12, leakage_topd=zeros, leakage_tops=zeros,
-        follower_sample=zeros, follower_decision=zeros, comparator_temperatures=COMPARATOR,
+        follower_sample=zeros + (frozen / alpha) ** 2, follower_decision=zeros, comparator_temperatures=COMPARATOR,
         preamp_offset={supply: flat + offset for supply in (1.08, 1.2, 1.32)},
         preamp_gain={supply: flat + 6.0 for supply in (1.08, 1.2, 1.32)},
         preamp_noise=flat + noise ** 2, latch_offset=flat, latch_noise=flat)
@@ -89,16 +89,21 @@ def test_dithered_reading_averages_to_trim_estimator():
 
 
 def test_population_has_known_three_sigma():
-    sigma_volts = 2 * 0.87e-4
-    part = synthetic_part(noise=sigma_volts)
+    # Noise frozen at sampling dithers the whole conversion, so each code is the floor of the
+    # threshold plus one draw, and a reading of nine codes has a spread known in closed form.
+    frozen = 2 * 0.87e-4
+    part = synthetic_part(frozen=frozen)
     found = []
     for seed in range(300):
-        errors, _ = model.errors(part, np.random.default_rng(seed), trim_decisions=10 ** 6)
+        errors, _ = model.errors(part, np.random.default_rng(seed), trim_noise=False)
         found.append(errors[(125.0, 1.32)])
-    lsb = model.VREF * part.weights[0]
+    lsb = 0.87 * model.VREF / 1023
+    reset = 2 * model.BOLTZMANN * (125 + model.KELVIN) / 3.5e-12
+    code_sigma = np.sqrt((frozen ** 2 + reset) / lsb ** 2 + 1 / 12)
     gain, _ = model.two_point_trim(part)
-    reading = gain * np.sqrt(model.UNITS) * np.hypot(sigma_volts / lsb, np.sqrt(1 / 12))
-    assert 3 * np.std(found) == pytest.approx(3 * reading, rel=0.15)
+    expected = 3 * gain * np.sqrt(model.UNITS) * code_sigma
+    assert expected == pytest.approx(1.143, abs=0.01)
+    assert 3 * np.std(found) == pytest.approx(expected, rel=0.12)
 
 
 def test_missing_table_fails(tmp_path):

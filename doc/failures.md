@@ -96,3 +96,26 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Runs outside CI
 
 - A corner run of the whole channel simulated the comparator from a GDS drawn before the leakage dummies were widened, because its Makefile target did not build the layout. The droop, corner, crossing and DAC-transfer targets, which simulate the extracted comparator, now depend on `make layout`, and the corner runs were repeated.
+
+## Model block runs
+
+- ngspice reads a bare word such as `i1` or `m40` in `if $state eq i1` as a vector, so the comparison was false. The unit-1 state of the sensor run was never set (VS stood at 0.748 V with every unit in the dump), and the supply sweep meant for -40 C ran at 125 C. Both showed as implausible numbers in the run's tables. States and temperatures are now numbers in `benches/model/sensor.sp`.
+- A `save` list left `.noise` without its spectrum plot. The sensor run drops the list (`delete all`) after the temperature sweep.
+- Operating points of dt_bias with dt_sensor take 200 to 400 iterations each, and a temperature sweep at 1.08 V took 18 s. The model sweeps temperature at 1.2 V only and the supply at -40 and 125 C only, and interpolates the supply term linearly in temperature.
+- Plates held by 1 TOhm resistors for the ac runs took thousands of iterations per operating point and gave bit weights that were not binary. Inductors of 1e8 H pin the plates at dc and leave them floating at 10 kHz.
+- The model first measured the code in units of the single LSB capacitor, whose own mismatch is 0.7 %, so its trim points missed the conversions by several LSB and the errors of the 25 parts spread over several C. The model now finds the code of a level from the array's simulated levels.
+- The preamp's pair couples 2.5 to 5 % of each plate's swing onto the other through its tail. With TOPD alone read for the weights the model's code at tt and 125 C was 37 LSB below the channel's. Every ac response is now read as TOPD - TOPS. With TOPD at VCM and TOPS a step lower the gate capacitances of the pair differ, and the model read 0.4 % low at fast and 125 C (3 LSB). Both plates now sit half a step below VCM for the ac runs, the middle of the path that both travel.
+- Unit 0's current was read with its drain at the I level and the others' at the 8I level, which put the 0.16 % drain term on pointer 0 alone. A third sweep with unit 1 alone gives both levels.
+
+## Channel operating point at tt and -40 C
+
+- Seen: `benches/channel.sp` stops at its operating point at tt, 1.2 V, -40 C, with every node NaN, while the analog blocks alone converge.
+- Cause: at the operating point every output of the co-simulated logic is low, so no unit feeds the follower, and at -40 C the transient's operating point of that state fails. The deck had run only at 27 C and at the slow and fast corners.
+- Fix: the agreement bench converts from a supply ramp (`benches/channel_ramp.sp`), from which the solver starts at zero. `benches/channel.sp` still runs at tt and 27 C only.
+
+## Logic and flow
+
+- An Icarus output port wider than 32 bits hangs the co-simulation, because each port crosses as one 32-bit word. The test wrapper `benches/dt_sar_test_cosim.sv` has two output ports.
+- With outputs timed against the rising edge, `latch_clk` failed setup by -200.4 ns at slow, because the timer treats a clock gated by a register as data launched at the falling edge. The flow's SDC times outputs against the falling edge and checks hold at the rising edge.
+- The trim bench first read the test sample's release before the plates had gone back to reset, because `top_rst` rises only in idle, one edge after `code_valid`. It now waits for the rise and then the fall.
+- A decision registered in `test_decision` appears at the same edge that reads the next `test_code`, so a tester that picks each code from the register gets one decision every two cycles. The trim bench steers its search from the latch output 25 ns before the registering edge and checks the register a cycle later.

@@ -6,9 +6,13 @@ from pathlib import Path
 
 from dartherm import blocks, model
 
-# The conversion runs from a supply ramp. From the operating point every logic output is low, so no
-# unit feeds the follower, and at tt and -40 C the transient cannot solve that state.
-CHANNEL = blocks.ROOT / "benches" / "channel_ramp.sp"
+CHANNEL = blocks.ROOT / "benches" / "channel.sp"
+SUPPLY = "VDD vdd_source 0 {vdd}"
+
+# The supply ramps up over the first 200 ns, before reset is released, and the settle count gives the
+# bias 20 us to start. At a full-supply operating point every logic output is low, so no unit feeds
+# the follower, and at tt and -40 C the transient cannot solve that state.
+RAMP = "VDD vdd_source 0 pwl(0 0 200n {vdd})"
 POINTER = 0
 
 
@@ -25,8 +29,11 @@ def rooted(text):
 
 
 def channel_deck(header, netlist):
-    """The channel deck with the run's models and cells, as signoff would give them."""
-    lines = rooted(CHANNEL.read_text()).splitlines()
+    """The channel deck from a supply ramp, with the run's models and cells as signoff would give them."""
+    text = CHANNEL.read_text()
+    if text.count(SUPPLY) != 1:
+        raise blocks.SimulationError(f"{CHANNEL.name}: no single supply line '{SUPPLY}'")
+    lines = rooted(text.replace(SUPPLY, RAMP)).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 

@@ -54,7 +54,7 @@ def plot_codes(curves, measured):
                   label=f"{corner}, model, mean of the nine pointers")
         for temperature, code in sorted(measured.get(corner, [])):
             axis.plot(temperature, code, "o", color=COLOURS[corner], markerfacecolor="none")
-    axis.plot([], [], "ko", markerfacecolor="none", label="whole channel on transistors, pointer 0")
+    axis.plot([], [], "ko", markerfacecolor="none", label="whole channel on transistors, pointer 0, at the corner's supply")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("code at 1.2 V")
     axis.grid(alpha=0.3)

@@ -16,22 +16,22 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - MSF at an inversion level of 0.05 at 8I and 125 C (fast corner) bends the step away from UT ln 8 by a term in the square root of IC, which leaves about 1.07 C after the two-point trim at -40 C.
      - high
      - MSF sized for an inversion level at 8I of 0.007 or less at the fast corner.
-     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.68 uA) and the MSF size from the cell (1320u/1u), and looks the density up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0070. The model's follower-step term is still to come with the model.
+     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.68 uA) and the MSF size from the cell (1320u/1u), and looks the density up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0070. The model's term ``follower_and_supply``, from the simulated step at each corner, is -0.20 to +0.13 C at the eight points at fast (mean of 25 parts in the ``signoff run`` of ``.ci/run``).
    * - 2
      - Systematic terms with the same sign in every part were added in quadrature, so the error budget read 1.2 C where the sum is 2.05 to 2.3 C.
      - high
      - Systematic terms add at each temperature and supply point, random terms as a root sum of squares, against a target of 1.6 C.
-     - Still to come with the model, which prints each term at each of the eight points.
+     - The model bench prints each systematic term (follower and supply, comparator offset, hold droop) and each random term (one sigma of a reading) at each of the eight points. The split at the worst point is in ``doc/datasheet.md``.
    * - 3
      - A worst-over-grid error figure passes a part whose true 3 sigma is 2.25 C and fails one of 1.8 C.
      - high
      - Eight rows of signed error at fixed points, each judged as mean plus or minus 3 sigma, with reading and trim-point noise drawn per sample.
-     - The locked rows ``trim_error_*``. Still to come with the model, with a test on a synthetic population of known 3 sigma.
+     - The locked rows ``trim_error_*``, with noise drawn per part from a generator seeded by the part's seed, and ``tests/test_model.py``, in which 300 synthetic parts with a known frozen noise give the 3 sigma of the closed form within 12 %.
    * - 4
      - A single MIM plate of 2^k unit areas is not binary because of the perimeter term, so codes 510, 511 and 639 go missing.
      - high
-     - Both arrays are built from separate unit instances, 2^k for bit k. The model is to read the weights from the netlist.
-     - ``make dac-transfer`` at tt gave steps of 1.001 LSB at 511/512 and 0.998 LSB at 639/640, and every measured step lay between 0.998 and 1.007 LSB. The same run with mismatch seeds 1 and 2 gave 0.93 and 0.63 LSB at 511/512, so the units draw their own mismatch. The model's weights from the netlist are still to come.
+     - Both arrays are built from separate unit instances, 2^k for bit k. The model takes each bit's weight from an ac run of the netlist it simulates, with each unit's own mismatch.
+     - ``make dac-transfer`` at tt gave steps of 1.001 LSB at 511/512 and 0.998 LSB at 639/640, and every measured step lay between 0.998 and 1.007 LSB. The same run with mismatch seeds 1 and 2 gave 0.93 and 0.63 LSB at 511/512, so the units draw their own mismatch. The project's row ``dac_missing_codes`` holds the smallest step from the model's weights at 0.5 LSB or more (0.999 LSB at tt), and the planted fault ``single_plate_msb``, an MSB drawn as one plate, fails it.
    * - 5
      - 100 um2 unit sinks give 1.35 to 1.55 % of ratio error at the slow corner once the current factor and the fixed W offset are counted.
      - high
@@ -56,17 +56,17 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - A conversion returns the floor of its threshold, so a trim on exact thresholds leaves -0.27 C everywhere, and a 1 LSB search offset at 30 C becomes 1.1 C at -40 C.
      - medium
      - A trim point is the 50 % threshold minus 0.5 LSB, and the test mode compares at the same time and after the same hold as the last SAR bit.
-     - Still to come with the test mode and trim procedure (``trim_search`` row and a test on a synthetic comparator).
+     - The ``trim_search`` row (0 LSB at every corner at 30 and 100 C in the ``signoff run`` of ``.ci/run``), ``tests/test_trim.py`` with a seeded noisy comparator of known threshold, and ``tests/test_model.py``, in which a dithered conversion averages to the trim point within 0.03 LSB.
    * - 10
      - The trim search ran at each corner's own temperature and supply instead of at the trim points.
      - medium
      - The row runs at 30 and 100 C and 1.2 V.
-     - The locked row ``trim_search``. Still to come with the trim procedure.
+     - The locked row ``trim_search``.
    * - 11
      - The follower's step is above UT ln 8 by 6.5 % at -40 C and -0.2 % at 125 C, so the two-point trim leaves about -2.1 C at -40 C at every corner, where the plan allows 0.4 C for this term.
      - high
      - The follower has a drain cascode, its gate voltage is referred to ground (NBIAS plus the VGS of a copy of the follower), and the units steer with nMOS switches and no cascodes. A fixed second-order correction of 1.7e-6 per C, set once from typical, is part of the transfer function in ``dartherm/transfer.py``.
-     - ``signoff sim benches/runs.toml linearity --corner tt,slow,fast``: the residual after the two-point trim over -40 to 125 C at 1.08, 1.2 and 1.32 V is at worst -0.192 C at tt, -0.186 C at slow and -0.196 C at fast with the 4 uA bias (-0.204, -0.200 and -0.205 C with the 1 uA bias), against -2.69 C with the first follower. The model's trim rows are still to come.
+     - ``signoff sim benches/runs.toml linearity --corner tt,slow,fast``: the residual after the two-point trim over -40 to 125 C at 1.08, 1.2 and 1.32 V is at worst -0.192 C at tt, -0.186 C at slow and -0.196 C at fast with the 4 uA bias (-0.204, -0.200 and -0.205 C with the 1 uA bias), against -2.69 C with the first follower. The model's ``follower_and_supply`` term carries the same residual into the trim rows.
    * - 12
      - At ff, 1.08 V, 125 C the follower keeps only 0.13 V of drain-source voltage in the I state, and the drain term takes part of the step (-2.68 C after trim), while a gate voltage that follows VDD cannot also leave the sinks their headroom at ss, 1.08 V, -40 C.
      - high
@@ -76,7 +76,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - VCM = VDD/4 is 0.27 V at 1.08 V, below the 0.3 V that the reset stack needs when hot, and the droop run never ran at ff, 1.08 V, 125 C.
      - medium
      - VCM is a copy of the core's PTAT current in rppd segments, 0.36 to 0.51 V at 125 C over corners and supplies.
-     - ``make droop`` with VCM from dt_bias and the extracted comparator first read -9.3 uV at ff, 1.08 V, 125 C, 0.104 LSB referred to the input, against +4.0 uV on the schematic. The reset stack leaks 0.6 pA there, so the preamp's leakage dummies were widened from 56 to 57.4 um instead. ``signoff sim benches/runs.toml droop --corner fast_low,tt,fast`` on the extracted comparator then gives -4.4, -7.8 and -3.7 uV over the 6 us hold, and ``make crossings`` gives -3.1 uV at slow, -3.8 uV with ss devices and best-case passives and +2.9 uV with ff devices and worst-case passives. The model is to carry the extracted figures.
+     - ``make droop`` with VCM from dt_bias and the extracted comparator first read -9.3 uV at ff, 1.08 V, 125 C, 0.104 LSB referred to the input, against +4.0 uV on the schematic. The reset stack leaks 0.6 pA there, so the preamp's leakage dummies were widened from 56 to 57.4 um instead. ``signoff sim benches/runs.toml droop --corner fast_low,tt,fast`` on the extracted comparator then gives -4.4, -7.8 and -3.7 uV over the 6 us hold, and ``make crossings`` gives -3.1 uV at slow, -3.8 uV with ss devices and best-case passives and +2.9 uV with ff devices and worst-case passives. The model computes its droop from the plates' leakage at each temperature, from -3 to -18 uV at the last bit over the corners in the agreement runs.
    * - 14
      - ``.ci/run`` stopped when Icarus Verilog was missing instead of installing it.
      - low
@@ -105,20 +105,31 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
    * - 19
      - The SAR logic carries a partial sum through IDLE, so a sum after ``run`` falls and rises holds a stale code.
      - medium
-     - Still to come with the test mode: the sum is cleared when a sequence starts.
-     - Still to come: a case of the logic bench.
+     - The sum is cleared when a sequence leaves idle and when ``dem_fix`` or the held pointer changes.
+     - Cases of the logic bench (``logic_bench``, 0 failures), and the planted fault ``sum_kept_at_start``, which the logic bench catches.
    * - 20
      - The logic samples 4.5 us after ``run`` rises, while the bias settles in up to 10.3 us (14.5 us with the present bias).
      - medium
-     - Still to come: a settle count after reset, 20 us or more, before the first sample.
-     - Still to come: a case of the logic bench and a channel run from a supply ramp.
+     - A settle count of 40 cycles (20 us) after reset before the first sample, whatever ``run`` does.
+     - Cases of the logic bench, and ``make ramp``: VDD ramps over 10 us, reset is released at 10.3 us with ``run`` high, and the first conversion at tt gives code 591 and fractional code 591.50, against 590 and 591.15 in the channel bench.
    * - 21
      - ``code_error_lsb`` is referred to VS of the same transient, so a displacement of VS at the sampling instant reads zero.
      - low
-     - Still to come: ``model_agreement`` compares the code with the model's code from block simulations at DC.
-     - Still to come: the ``model_agreement`` row.
+     - ``model_agreement`` compares one conversion on transistors with the model's code from block simulations at the same corner.
+     - The ``model_agreement`` row at every corner at -40 and 125 C.
    * - B1
      - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
      - high
      - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
      - The ``bias_startup`` row at every corner at -40 and 125 C (worst 14.5 us at slow and -40 C in the ``signoff run`` of ``.ci/run``), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
+   * - B2
+     - The model, with the comparator's offset taken from its own runs at -40, 60 and 125 C, shows that the offset after the two-point trim does not follow a constant plus a PTAT part. The latch's offset (up to 15 mV at its input in 25 parts) is referred through a preamp gain that is 5.4 below 50 C and 6.2 at 125 C, and the latch's own offset moves over temperature. The offset bench on the extracted comparator confirms drifts of up to 1.8 mV between -40 and 125 C (``signoff sim signoff/dartherm.toml offset --corner tt --samples 6 --at temp=-40,125``). The latch's integration-phase noise, 1.3 mV at its input, is 0.5 C a reading, the largest random term.
+     - high
+     - A latch with larger devices, less offset and less noise. Not drawn yet: the present latch is the first attempt.
+     - The ``trim_error_*`` rows: 3 sigma of -7.7 and -8.3 C at -40 C and fast, and 2.7 to 3.3 C elsewhere, except 1.75 C at 60 C and 1.32 V (``signoff run`` of ``.ci/run``). They stand in ``signoff/pending``.
+   * - B3
+     - The channel deck fails its operating point at tt, 1.2 V, -40 C: at the operating point every output of the co-simulated logic is low, so no unit feeds the follower, and the transient cannot solve that state.
+     - medium
+     - The agreement bench ramps the supply over the first 200 ns, before reset is released, so the solver starts from zero and the settle count covers the bias start-up. ``benches/channel.sp`` runs at tt and 27 C only and is left as it is.
+     - The ``model_agreement`` row at tt and -40 C.
+

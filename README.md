@@ -5,7 +5,7 @@ dartherm is a 10-bit MOS temperature-sensor channel for a low-power radio transc
 The sensing principle, a source follower biased in turn at two currents with DEM of the bias units and CDS of the readout offset, follows the doctoral thesis *In-pixel temperature sensors for CMOS image sensors*, Chapter 5 (Sections 5.2.2, 5.3.2 and 5.4). We bias the follower deeper in weak inversion than that design, whose moderate-inversion bias left a visible non-linearity after a first-order fit (Section 5.5.2), and we hold its drain with a cascode so that the drain term is the same in both states.
 
 ```
- bench: VDD  VREF  CLK                          rtl/dt_sar.sv (SAR, DEM pointer)
+ bench: VDD  VREF  CLK                          rtl/dt_sar.sv (SAR, DEM pointer, test mode)
           |    |     |                           sel[8:0]  top_rst  dac[9:0]  latch_clk   decision
   dt_bias +-- NBIAS, NCAS, VG, VCM, PBIAS           |         |         |          |           ^
           v                                         v         v         v          v           |
@@ -15,7 +15,7 @@ The sensing principle, a source follower biased in turn at two currents with DEM
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, KLayout (it draws the kit's PCells), Python 3 with `venv`, and the sign-off tool `signoff`. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. `.ci/run` installs make, Icarus Verilog and Python's venv from Debian where they are missing.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, KLayout (it draws the kit's PCells), Yosys with `read_slang` and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with `venv`, and the sign-off tool `signoff`. Python packages are pinned in `requirements.txt` and installed into `build/venv` by the Makefile. `.ci/run` installs make, Icarus Verilog and Python's venv from Debian where they are missing.
 
 | command | what it does |
 |---|---|
@@ -24,7 +24,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icar
 
 `signoff` is a tool the project needs: it is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pending`, which `.ci/run` prints.
 
-Other targets are `make tables` (the gm/ID tables in `dartherm/tables/`), `make layout` and `make layout-plots`, `make plots`, and the runs outside CI listed under Results.
+Other targets are `make tables` (the gm/ID tables in `dartherm/tables/`), `make layout` and `make layout-plots`, `make plots` and `make datasheet-plots`, `make model`, `make logic` and `make flow` (one bench each), and the runs outside CI listed under Results. The datasheet is `doc/datasheet.md`.
 
 ## Design
 
@@ -33,6 +33,22 @@ The follower MSF (1320u/1u) sits in deep weak inversion with its bulk on VSS, so
 VCM is a copy of the bias core's PTAT current in rppd segments, so it is referred to ground and rises with temperature like the step and the preamp output. The preamp pair keeps its saturation at the real decision common mode, VCM minus alpha times the step, at every corner and supply. Each preamp input also drives gate-leakage dummies and a neutralizing capacitor, which cancel the differential gate current of the pair during the hold.
 
 The comparator core (dt_preamp and dt_latch) is drawn by `layout/comparator.py` from the kit's PCells and simulated from its capacitance-only extraction in every bench. The input pair is a common centroid with dummies at the ends, the leakage dummies and neutralizing capacitors sit as symmetrically as the pair, the load resistors of both sides are interleaved, and the two output capacitors sit side by side. The latch core is one half and a copy of it turned 180 degrees about the centre. The turn maps each node onto its twin, so the extracted loads of OA and OB are equal by construction. A mirrored latch needs a crossing of OA and OB, which left 2.3 mV of offset.
+
+### Logic
+
+`rtl/dt_sar.sv` is one synchronous module with an asynchronous reset. After reset it waits 40 cycles (20 us) before the first sample, whatever `run` does, so the bias has settled when the first step is taken (design review finding 20). The partial sum is cleared whenever a sequence leaves idle and whenever `dem_fix` or the held pointer changes, so every sum holds nine codes taken after the change (finding 19). In test mode the sample and step phases run as usual, the forced code reaches the DAC in the cycle of the last SAR bit, and one registered decision a cycle follows while `test_en` stays high. `doc/datasheet.md` gives the timing.
+
+The logic bench (`benches/logic/`, run by `dartherm/logic.py`) puts a reference model, written apart from the RTL, beside it in Icarus and compares every output twice a cycle over directed cases (pointers, codes, `run` and `dem_fix` toggled mid-sum, the settle count, test mode) and six seeded random runs. The reset test drives X on every input before and during reset and counts output bits that are X or Z afterwards. `dartherm/flow.py` takes the RTL through OpenROAD-flow-scripts for ihp-sg13g2 (synthesis with `read_slang`) to a routed design and times it at the slow and the fast corner with a 5 % derate, each corner on its own.
+
+### Model
+
+`dartherm/model.py` computes the code of each conversion of one part at one corner from the figures of its own block simulations, one function a term: the follower's step for each DEM pointer from the simulated step and unit currents, the attenuation of the sampling side and the weight of each DAC bit as differences TOPD - TOPS from ac runs, the comparator offset as the preamp's offset plus the latch's offset over the preamp gain, hold droop from the plates' leakage, quantization by the SAR itself, and the noise of each conversion (reset kT/C of both plates, the follower's noise frozen at release and at each decision, the preamp from `.noise`, the latch's integration-phase noise referred through the preamp gain). A reading is the sum over the nine pointers, the trim points come from the trim procedure's own counted search run against the model's comparator, and the fixed correction of `dartherm/transfer.py` is applied. `dartherm/blocks.py` runs the four decks of `benches/model/` through the run's header and netlist, with the extracted comparator. Noise is drawn from a generator seeded by the sample's seed.
+
+The model bench prints the eight row errors, the two one-point errors, and every systematic term (follower and supply, comparator offset, hold droop) and random term (one sigma of a reading) at each of the eight points. The agreement bench converts once on transistors from a supply ramp at pointer 0 and compares the code with the model's code from block runs at the same corner.
+
+### Trim
+
+`dartherm/trim.py` finds each pointer's threshold through the test mode: a bisection with one decision per code, then 64 decisions a code over a window of codes around the flip, widened until its ends read all ones and all zeros. The threshold is where half the decisions are 1, and the trim point is that threshold minus 0.5 LSB, because a conversion returns the floor of its threshold (finding 9). Every search is bounded by a decision count. The coefficients go to a file that the model reads back. On transistors the trim bench converts once and then bisects on one held sample, one forced compare a cycle, driving ngspice in pipe mode from Python.
 
 ## Results
 

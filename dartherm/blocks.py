@@ -114,11 +114,13 @@ def sensor(folder, header, netlist):
     units = [f"unit{unit}" for unit in range(model.UNITS)]
     single = read_table(folder / "temperature_0.txt", ["vs", "vcm", "pbias"] + units)
     eight = read_table(folder / "temperature_1.txt", ["vs", "vcm", "pbias"] + units)
-    other = read_table(folder / "temperature_2.txt", ["vs", "vcm", "pbias"] + units)
+    coarse = read_table(folder / "temperature_2.txt", ["vs", "vcm", "pbias"] + units)
     temperatures = single[:, 0]
-    if not (np.allclose(temperatures, eight[:, 0]) and np.allclose(temperatures, other[:, 0])) \
-            or len(temperatures) != 34:
-        raise SimulationError("sensor: the temperature sweeps differ")
+    if not np.allclose(temperatures, eight[:, 0]) or len(temperatures) != 34 \
+            or not np.allclose(coarse[:, 0], np.arange(-40.0, 126.0, 15.0)):
+        raise SimulationError("sensor: the temperature sweeps are not the expected ones")
+    other = np.column_stack([temperatures] + [np.interp(temperatures, coarse[:, 0], coarse[:, column])
+                                              for column in range(1, coarse.shape[1])])
     step = {1.2: single[:, 1] - eight[:, 1]}
 
     # Unit 0 is at the 8I level in the dump of the unit 1 sweep, unit 1 at the I level in it.

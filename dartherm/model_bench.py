@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 
 import numpy as np
@@ -70,6 +71,8 @@ def main():
     folder = blocks.environment()[0]
     report(part, random, folder)
     write_curves(part, random, folder / "curves.txt")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return 0
 
 

@@ -38,7 +38,12 @@ foreach state 0 1 2
   save @n.xdut.xu2.xs0.nsg13_lv_nmos[ids] @n.xdut.xu3.xs0.nsg13_lv_nmos[ids] @n.xdut.xu4.xs0.nsg13_lv_nmos[ids]
   save @n.xdut.xu5.xs0.nsg13_lv_nmos[ids] @n.xdut.xu6.xs0.nsg13_lv_nmos[ids] @n.xdut.xu7.xs0.nsg13_lv_nmos[ids]
   save @n.xdut.xu8.xs0.nsg13_lv_nmos[ids]
-  dc temp -40 125 5
+  * The unit 1 state only gives the drain term, which is smooth in temperature.
+  if $state = 2
+    dc temp -40 125 15
+  else
+    dc temp -40 125 5
+  end
   delete all
   let vs = v(vs)
   let vcm = v(vcm)

@@ -54,3 +54,27 @@ where dVS is the step of the unit that feeds the follower during sampling, Vos t
 K is the curvature of the follower's step after the two-point trim at typical and 1.2 V (`dartherm/transfer.py`), and it vanishes at both trim points.
 
 The trim coefficients come from the test mode. At 30 and 100 C and 1.2 V the tester forces codes for each pointer, counts the decisions over fresh samples and takes the code at which half the decisions are 1. The trim point of a pointer is that threshold minus 0.5 LSB, because a conversion returns the floor of its threshold and a sum of codes averages half an LSB lower per conversion. The nine trim points at each temperature add up to the reading that the trim assigns to that temperature. `dartherm/trim.py` carries out the search with a bound on the decisions it may spend and writes a and b to a file.
+
+## Characteristics
+
+Every figure below is from the `signoff run` of `.ci/run` on this commit, unless the table names another run. The source column says whether a figure comes from the model, from schematic netlists, or from a bench in which the comparator core is its extracted layout and the other blocks are schematics. The model takes its parameters from block simulations of the same part at the same corner and mismatch sample, on the extracted comparator.
+
+@CHARACTERISTICS@
+
+## Curves
+
+![Code against temperature](plots/code_vs_temperature.png)
+
+The code at 1.2 V over temperature at the three corners from the model, the mean of the nine pointers and of 25 parts, with the whole channel's code on transistors at -40 and 125 C (`make datasheet-plots`, which runs the model and the agreement bench at the three corners).
+
+![Error after the two-point trim](plots/trim_error.png)
+
+The temperature error after the two-point trim over temperature, mean and 3 sigma of 25 parts at each corner and 1.08, 1.2 and 1.32 V, one reading each with its own noise (same run).
+
+![Comparator latch](plots/dt_latch.png)
+
+The drawn latch of the comparator core (`make layout-plots`). `plots/dt_preamp.png` shows the preamp.
+
+## Error budget at the worst point
+
+@BUDGET@

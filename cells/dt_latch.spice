@@ -9,13 +9,18 @@ XBN3 RESET CLKD VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ IC 110, drives the tail a
 XBP3 RESET CLKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
 * STRONGARM
-XTAIL TAIL RESET VDD VDD sg13_lv_pmos w=2u l=0.13u  $ IC 66, fast start of evaluation
-XINP XA INP TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2  $ IC 64, gm/ID 2.9 at the start of evaluation
-XINN XB INN TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XCPA OA OB XA VDD sg13_lv_pmos w=1u l=0.13u  $ gm/ID 9 at mid-swing, regeneration
-XCPB OB OA XB VDD sg13_lv_pmos w=1u l=0.13u
-XCNA OA OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ gm/ID 9 at mid-swing
-XCNB OB OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* The cross-coupled nMOS pair dominated the bend of the offset over temperature, and a length of
+* 1u brought it within 0.1 mV of the line through -40 and 125 C (the model's latch deck, tt,
+* 1.2 V, 30 mismatch seeds). Cross pMOS of 1u slowed regeneration so much that the SR latch's
+* state reached OA and OB when hot, a hysteresis of 0.35 mV at 125 C (tt, 1.2 V, no mismatch),
+* so they stay at 0.5u.
+XTAIL TAIL RESET VDD VDD sg13_lv_pmos w=2u l=1u  $ IC 115 at VSG 1.2 V, about 50 uA
+XINP XA INP TAIL VDD sg13_lv_pmos w=32u l=0.5u ng=8  $ IC 0.7, gm/ID 21 at the mean 0.29 uA/um of the integration
+XINN XB INN TAIL VDD sg13_lv_pmos w=32u l=0.5u ng=8
+XCPA OA OB XA VDD sg13_lv_pmos w=8u l=0.5u ng=2  $ IC 1.7, gm/ID 16 at mid-swing
+XCPB OB OA XB VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XCNA OA OB VSS VSS sg13_lv_nmos w=4u l=1u ng=2  $ IC 1.2, gm/ID 19 at mid-swing
+XCNB OB OA VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 
 * RESET SWITCHES
 XRXA XA RESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ IC 110, clears the node well within 250 ns

@@ -23,9 +23,10 @@ LOAD_W, LOAD_L = 1.0, 28.2                     # XRP1, XRP2, XRN1, XRN2
 
 # LATCH SIZES (cells/dt_latch.spice)
 LATCH_L = 0.13
-LATCH_TAIL_W = 2.0
-LATCH_INPUT_W, LATCH_INPUT_L, LATCH_INPUT_NG = 4.0, 0.5, 2
-CROSS_P_W, CROSS_N_W = 1.0, 0.5
+LATCH_TAIL_W, LATCH_TAIL_L = 2.0, 1.0           # drawn as a half in each copy
+LATCH_INPUT_W, LATCH_INPUT_L, LATCH_INPUT_NG = 32.0, 0.5, 8
+CROSS_P_W, CROSS_P_L, CROSS_P_NG = 8.0, 0.5, 2
+CROSS_N_W, CROSS_N_L, CROSS_N_NG = 4.0, 1.0, 2
 RESET_W = 0.3
 INVERTER_P_W, INVERTER_N_W = 0.6, 0.3
 SR_P_W, SR_N_W = 0.6, 0.6
@@ -483,8 +484,8 @@ def latch():
     half = Drawing("dt_latch_half")
     p_edge = max(TRACKS.values()) + 0.75
     tail_y = p_edge + 0.45
-    p_tallest = max(LATCH_INPUT_W / LATCH_INPUT_NG, LATCH_TAIL_W / 2, CROSS_P_W, INVERTER_P_W, SR_P_W,
-                    OUTPUT_P_W, *BUFFER_P_W)
+    p_tallest = max(LATCH_INPUT_W / LATCH_INPUT_NG, LATCH_TAIL_W / 2, CROSS_P_W / CROSS_P_NG, INVERTER_P_W,
+                    SR_P_W, OUTPUT_P_W, *BUFFER_P_W, CROSS_N_W / CROSS_N_NG)
     reset_y = p_edge + p_tallest + 0.515 + 0.5
     rail_y = reset_y + 1.0
     vdd_ring, vss_ring = rail_y + 1.0, rail_y + 1.8
@@ -497,12 +498,13 @@ def latch():
     a = Rows(half, {A_SIDE[role]: y for role, y in TRACKS.items()}, tail_y)
     n = A_SIDE
     x = -0.5
-    x = a.device(left_p, LATCH_TAIL_W / 2, LATCH_L, 1, x, "RESET", ["TAIL", "VDD"])
-    x = a.device(left_p, LATCH_INPUT_W, LATCH_INPUT_L, LATCH_INPUT_NG, x, n["in"], ["TAIL", n["x"], "TAIL"])
+    x = a.device(left_p, LATCH_TAIL_W / 2, LATCH_TAIL_L, 1, x, "RESET", ["TAIL", "VDD"])
+    x = a.device(left_p, LATCH_INPUT_W, LATCH_INPUT_L, LATCH_INPUT_NG, x, n["in"],
+                 ["TAIL", n["x"]] * (LATCH_INPUT_NG // 2) + ["TAIL"])
     x = a.device(left_n, RESET_W, LATCH_L, 1, x, "RESET", [n["x"], "VSS"])
-    x = a.device(left_p, CROSS_P_W, LATCH_L, 1, x, n["other"], [n["x"], n["o"]])
+    x = a.device(left_p, CROSS_P_W, CROSS_P_L, CROSS_P_NG, x, n["other"], [n["x"], n["o"], n["x"]])
     x = a.device(left_n, RESET_W, LATCH_L, 1, x, "RESET", [n["o"], "VSS"])
-    x = a.device(left_n, CROSS_N_W, LATCH_L, 1, x, n["other"], [n["o"], "VSS"])
+    x = a.device(left_n, CROSS_N_W, CROSS_N_L, CROSS_N_NG, x, n["other"], ["VSS", n["o"], "VSS"])
     x = a.device(left_p, INVERTER_P_W, LATCH_L, 1, x, n["o"], [n["r"], "VDD"])
     x = a.device(left_n, INVERTER_N_W, LATCH_L, 1, x, n["o"], [n["r"], "VSS"])
     # A grounded Metal2 wall keeps the inverters' OA gate off the SR latch's QB drains.

@@ -52,30 +52,35 @@ The model bench prints the eight row errors, the two one-point errors, and every
 
 ## Results
 
-Every figure in the first table is from `.ci/run` in a fresh clone of this commit, which calls `make check`: `signoff run signoff/dartherm.toml`, then `signoff run signoff/comparator.toml`. The comparator core runs from its capacitance-only extraction in every bench that holds it, and dt_bias, dt_sensor and dt_cdac from their schematics. signoff labels a row "met on the schematic" when any cell of its bench has no layout, so the decision and noise rows carry that label although their comparator is extracted. The worst value over the corners the row runs at is given, with where it occurred.
+Every figure in the first table is from `.ci/run` in a fresh clone of commit c763411 with `../shared` beside it and an empty `HOME` (later commits change only documents and plots), which calls `make check`: `signoff run signoff/dartherm.toml` ended `SIGNOFF PASS` (25 of 25 rows, 3 of 3 planted faults caught), and `signoff run signoff/comparator.toml` ended `SIGNOFF OPEN` on its tool row only. The comparator core runs from its capacitance-only extraction in every bench and block run that holds it, and dt_bias, dt_sensor and dt_cdac from their schematics. signoff labels a row "met on the schematic" when any cell of its bench has no layout. The model rows give the mean less and plus 3 sigma over 25 parts. `doc/datasheet.md` has the same table with each row's source.
 
-| row | limit | figure | where | status |
+| row | limit | figure | where | source |
 |---|---|---|---|---|
-| conversion_typical | -2 to 2 LSB | -0.35 LSB | tt | met |
-| supply_current | 50 uA or less | 46.3 uA | tt | met |
-| supply_droop | -1 to 1 LSB, fractional code | -0.18 LSB | tt | met |
-| hold_supply_step (own) | -1 to 1 LSB, fractional code | -0.47 LSB | tt | met |
-| ratio_error | -1 to 1 %, 3 sigma of 30 samples | 0.43 % | slow, -40 C | met |
-| bias_startup | 20 us or less | 14.5 us | slow, -40 C | met |
-| decision_time | 150 ns or less | 105.3 ns (101.8 to 105.3) | slow | met, extracted comparator |
-| preamp_noise | 80 uV or less at 125 C (estimate from .noise) | 67.9 uV (66.4 to 67.9) | slow, 125 C | met, extracted comparator |
-| preamp_noise_stretch | 50 uV or less (stretch) | 67.9 uV | slow, 125 C | missed (stretch, gates nothing) |
-| comparator_offset (own) | -22 to 38 mV, every one of 30 samples | -3.75 to +4.15 mV | slow | met, extracted comparator with mismatch |
-| trim_error_* (eight rows) | -2 to 2 C, 3 sigma of 25 samples | none | | not built (model) |
-| one_point_error_* (two rows) | -1 to 1 C (stretch) | none | | not built (model) |
-| model_agreement | -2 to 2 LSB | none | | not built (model, agreement bench) |
-| trim_search | -1 to 1 LSB | none | | not built (test mode, trim procedure) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | not built (command bench) |
-| flow_setup, flow_hold, flow_route | slack 0 ns or more, 0 violations | none | | not built (flow script) |
+| trim_error_* (eight rows) | -2 to 2 C, 3 sigma of 25 parts | -1.55 to +1.52 C over the eight points | worst 60 C, 1.08 V, tt | model |
+| one_point_error_* (stretch) | -1 to 1 C | -2.47 to +2.57 C | fast, 125 C | model, missed, gates nothing |
+| model_agreement | -2 to 2 LSB | -2 to +1 LSB | worst slow, 125 C | model against the channel on transistors |
+| trim_search | -1 to 1 LSB | -1 to 0 LSB | worst fast, 30 C | channel on transistors |
+| conversion_typical | -2 to 2 LSB | +0.64 LSB | tt | channel on transistors |
+| supply_current | 50 uA or less | 46.7 uA | tt | channel on transistors |
+| supply_droop | -1 to 1 LSB, fractional code | -0.25 LSB | tt | channel on transistors |
+| hold_supply_step (own) | -1 to 1 LSB, fractional code | -0.47 LSB | tt | channel on transistors |
+| ratio_error | -1 to 1 %, 3 sigma of 30 samples | 0.43 % | slow, -40 C | schematic with mismatch |
+| bias_startup | 20 us or less | 14.5 us | slow, -40 C | schematic |
+| decision_time | 150 ns or less | 109.1 ns (106.4 to 109.1) | slow | extracted comparator |
+| preamp_noise | 80 uV or less at 125 C, estimate from .noise | 65.9 uV (64.2 to 65.9) | slow, 125 C | extracted comparator |
+| preamp_noise_stretch | 50 uV or less (stretch) | 65.9 uV | slow, 125 C | missed, gates nothing |
+| comparator_offset (own) | -22 to 38 mV, each of 30 samples a corner | -0.89 to +0.89 mV | tt | extracted comparator with mismatch |
+| dac_missing_codes (own) | 0.5 LSB or more | 0.9997 LSB | tt | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | once | Icarus |
+| flow_setup, flow_hold, flow_route | slack 0 ns or more, 0 violations | 48.56 ns, 0.112 ns, 0 | slow and fast | OpenROAD flow |
 
-The comparator configuration in the same run shows no DRC violation in either cell, an LVS match (46 devices and 7 ports in dt_preamp, 31 devices and 6 ports in dt_latch), and 184.9 fF and 110.6 fF of extracted wiring. The planted fault `open_leak_dummies` is caught by LVS. Its row decision_time stays open with a `tool:` reason in `signoff/pending`, because signoff holds a row to the drawn netlists only when every cell of the bench is drawn, and dt_bias is not. The same netlists meet 150 ns in the item `decision_time/schematic` (101.8 to 105.3 ns). The drawn areas are 3070 um2 for dt_preamp and 1380 um2 for dt_latch.
+The split of the error at the worst point of the trim rows is in `doc/datasheet.md`: the systematic terms add to -0.11 C, and the random terms of one reading come to 0.44 C at one sigma, the latch's noise (0.37 C) the largest. The planted faults are `dead_startup` (fails bias_startup), `single_plate_msb` (an MSB drawn as one plate, fails dac_missing_codes through the model's weights), `sum_kept_at_start` (fails logic_bench) and, in the comparator configuration, `open_leak_dummies` (caught by LVS).
 
-Every row that is not built or not met stands in `signoff/pending`, so both runs end `SIGNOFF OPEN`. signoff notes that the operating points of the channel and supply benches converged only through ngspice's transient fallback. In both decks the logic holds the plates on VCM for 15 us before the first conversion, so the conversion starts from bias nodes that the transient has settled rather than from the operating point.
+The comparator configuration finds no DRC violation and an LVS match in both cells. Its row decision_time stays open with a `tool:` reason in `signoff/pending`, because signoff holds a row to the drawn netlists only when every cell of the bench is drawn, and dt_bias is not. The same netlists meet 150 ns in the item `decision_time/schematic` (106.4 to 109.1 ns). The drawn areas are 3070 um2 for dt_preamp and 2110 um2 for dt_latch.
+
+The whole `.ci/run` took 43 minutes on this machine, with other simulations sharing its cores, against the plan's aim of 30 minutes. The longest parts are the 75 model runs, 30 to 39 s of CPU each (above the 30 s the plan allowed for one part), and the six trim and six agreement runs, each a whole-channel transient of 32 to 46 us. signoff notes that the operating points of the channel and supply benches converged only through ngspice's transient fallback; the logic's settle count holds the first sample until 20.6 us, so the conversion starts from settled bias nodes.
+
+The first latch, with minimum-length cross-coupled devices and 4 um input devices, gave the same rows -7.7 and -8.3 C at -40 C and 2.7 to 3.3 C elsewhere (one `.ci/run` before the latch was changed), because its offset, referred through a preamp gain that rises from 5.4 below 50 C to 6.2 at 125 C, did not follow a constant plus a PTAT part. The latch now has 32 um input devices, 8 um cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 1u/0.5u tail.
 
 ### Offset bound
 
@@ -83,25 +88,29 @@ The code is 1024 dVS/VREF - offset/LSB, with an LSB of alpha VREF/1024 at the to
 
 ### Runs outside CI
 
-Each was run once with the command given on the cells of this commit, from `benches/runs.toml`, which adds the crossing corners and the decks that no row judges.
+Each was run once with the command given, from `benches/runs.toml`, which adds the crossing corners and the decks that no row judges. The runs that hold the comparator were repeated on the present latch, and the table says which were not.
 
 | run | figures | command |
 |---|---|---|
 | follower linearity (review findings 11 and 12) | residual after the two-point trim at 30 and 100 C and 1.2 V, with the fixed correction, over -40 to 125 C at 1.08, 1.2 and 1.32 V: -0.192 to +0.118 C at tt, -0.186 to +0.122 C at slow, -0.196 to +0.122 C at fast | `make linearity` |
-| channel at the corners (finding 16) | codes 462 (slow, -40 C) to 773 (fast, 125 C), code error +0.15 to +0.74 LSB, fractional code +0.64 to +0.82 LSB above 1024 dVS/VREF, supply current 31.8 to 95.7 uA; at ff, 1.08 V, 125 C code 773, +0.74 LSB, 94.4 uA | `make corners` |
-| crossings (slow, ff at 1.08 V and 125 C, devices against passives) | start-up 8.4 to 14.5 us, preamp noise 60.4 to 74.0 uV at 125 C (66.8 uV with a gain of 6.65 at ff, 1.08 V, 125 C), decision 101.8 to 105.3 ns, hold droop -4.4 to +2.9 uV, every sensor margin positive at the crossing corners' own temperature and supply | `make crossings` |
-| hold droop with the extracted comparator (finding 13) | TOPD - TOPS over the 6 us hold: -7.8 uV at tt, -3.7 uV at fast, -4.4 uV at ff, 1.08 V, 125 C (0.05 LSB) | `make droop` |
+| channel at the corners (finding 16) | codes 462 (slow, -40 C) to 773 (fast, 125 C), code error -0.12 to +0.47 LSB, fractional code +0.66 to +0.82 LSB above 1024 dVS/VREF, supply current 32.1 to 96.2 uA; at ff, 1.08 V, 125 C code 771, -1.26 LSB, fractional +0.61 LSB, 94.8 uA | `make corners` |
+| crossings (slow, ff at 1.08 V and 125 C, devices against passives), comparator benches | preamp noise 58.7 to 71.5 uV at 125 C (64.5 uV with a gain of 6.65 at ff, 1.08 V, 125 C), decision 106.4 to 109.1 ns, hold droop -4.3 to +3.0 uV | `signoff sim benches/runs.toml droop noise decision --corner slow,fast_low,fast_devices_slow_passives,slow_devices_fast_passives` |
+| crossings, bias and sensor (first latch, not repeated: neither holds the comparator) | start-up 8.4 to 14.5 us, every sensor margin positive at the crossing corners' own temperature and supply | `make crossings` |
+| hold droop with the extracted comparator (finding 13) | TOPD - TOPS over the 6 us hold: -7.8 uV at tt, -3.8 uV at fast, -4.3 uV at ff, 1.08 V, 125 C (0.05 LSB) | `make droop` |
+| channel from a supply ramp (finding 20) | VDD ramps over 10 us, reset released at 10.3 us with `run` high: first conversion at tt code 591, fractional 591.50 (first latch, not repeated) | `make ramp` |
+| model of 25 parts at each corner, and agreement (datasheet curves) | the same figures as the rows of `.ci/run` | `make datasheet-plots` |
+| offset over temperature on the extracted comparator (first latch, review item B2) | per part, -40 C against 125 C: 2.12/1.38, 0.60/0.07, -2.59/-0.79, 0.60/0.27, 0.00/0.61, -3.05/-1.44 mV | `signoff sim signoff/dartherm.toml offset --corner tt --samples 6 --at temp=-40,125` |
 | sensor headroom (finding 8) | VS at 8I from 0.465 V (slow, -40 C) to 0.665 V (ff, 1.08 V, 125 C), every margin positive, the smallest 23 mV (dump follower, slow, -40 C) | `make sensor-op` |
 | MSF inversion level at 8I, fast (finding 1) | 0.0070 at 7.68 uA | `make msf-inversion` |
 | follower noise sampled by the hold | 75.2 uV at tt, worst of both states and both CDS intervals, estimate from .noise | `make sensor-noise` |
-| DAC transfer (finding 4) | steps of 0.995 LSB at 511/512 and 639/640, every step from 0.990 to 1.009 LSB, no mismatch; 0.92 and 0.62 LSB at 511/512 with mismatch samples 1 and 2 | `make dac-transfer` |
+| DAC transfer (finding 4, first latch, not repeated) | steps of 0.995 LSB at 511/512 and 639/640, every step from 0.990 to 1.009 LSB, no mismatch; 0.92 and 0.62 LSB at 511/512 with mismatch samples 1 and 2 | `make dac-transfer` |
 | switch junctions | the MSB switch has 0.41 um2 of drain area | `make junction-op` |
 
 One probe beyond the crossing corners found a miss in the bias. With ss devices, best-case passives, 1.08 V and 125 C (`signoff sim benches/runs.toml sensor_op --corner slow_devices_fast_passives --at temp=125`), the source of NCAS, the cascode above VG and the core cascode sit 9, 28 and 4 mV below saturation. The follower and the units keep their margins, and the channel still converts there with code 764 and +0.79 LSB of fractional error (`channel_corner` at the same point).
 
-`doc/plots/conversion.png` shows one conversion at typical (`make plots`), and `doc/plots/dt_preamp.png` and `doc/plots/dt_latch.png` the drawn cells (`make layout-plots`).
+`doc/plots/conversion.png` shows one conversion at typical (`make plots`, first latch, not repeated), `doc/plots/code_vs_temperature.png` and `doc/plots/trim_error.png` the datasheet's curves (`make datasheet-plots`), and `doc/plots/dt_preamp.png` and `doc/plots/dt_latch.png` the drawn cells (`make layout-plots`).
 
-The plan's budgets moved in four places while the blocks were sized. The preamp tail is 30 uA, not 20 uA, and its gain is 5.7 to 6.7 at 125 C, because the noise row at 125 C needed the current. Each preamp input also drives 57.4 um of gate-leakage dummies and a 70 fF neutralizing capacitor. VCM is a copy of the core current in rppd, 0.19 V at slow and -40 C to 0.51 V at ff, 1.08 V, 125 C. The bias core runs at 4 uA with cascoded mirrors, so that a supply step inside the hold leaves VS alone, and the supply current at typical is 46.3 uA. The follower's step is 7 to 10 % above UT ln 8, so the codes run from about 462 at slow and -40 C to 773 at fast and 125 C.
+The plan's budgets moved in five places while the blocks were sized. The preamp tail is 30 uA, not 20 uA, and its gain is 5.7 to 6.7 at 125 C, because the noise row at 125 C needed the current. Each preamp input also drives 57.4 um of gate-leakage dummies and a 70 fF neutralizing capacitor. VCM is a copy of the core current in rppd, 0.19 V at slow and -40 C to 0.51 V at ff, 1.08 V, 125 C. The bias core runs at 4 uA with cascoded mirrors, so that a supply step inside the hold leaves VS alone, and the supply current at typical is 46.3 uA. The follower's step is 7 to 10 % above UT ln 8, so the codes run from about 462 at slow and -40 C to 773 at fast and 125 C. The latch is larger than planned (2110 um2 drawn), because its offset and noise, referred through the preamp gain of about 6, set the trim rows.
 
 ## Layout of the repository
 

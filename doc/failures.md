@@ -119,3 +119,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - With outputs timed against the rising edge, `latch_clk` failed setup by -200.4 ns at slow, because the timer treats a clock gated by a register as data launched at the falling edge. The flow's SDC times outputs against the falling edge and checks hold at the rising edge.
 - The trim bench first read the test sample's release before the plates had gone back to reset, because `top_rst` rises only in idle, one edge after `code_valid`. It now waits for the rise and then the fall.
 - A decision registered in `test_decision` appears at the same edge that reads the next `test_code`, so a tester that picks each code from the register gets one decision every two cycles. The trim bench steers its search from the latch output 25 ns before the registering edge and checks the register a cycle later.
+
+## Latch offset over temperature
+
+- Seen: the model's trim rows read -7.7 and -8.3 C at 3 sigma at -40 C with the first latch, while every block row was met. The offset bench on the extracted comparator, run at -40 and 125 C for six parts, showed offsets that moved by up to 1.8 mV between the two ends.
+- Cause: the latch's offset, up to 15 mV at its input, reaches the comparator input through a preamp gain that is flat below 50 C and rises to 6.2 at 125 C, and the minimum-length cross-coupled nMOS made the latch's own offset bend over temperature. Neither is removed by a trim that takes out a constant and a PTAT part. Larger input devices alone did not straighten it.
+- Fix: 32 um input devices, 8u/0.5u cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 1u/0.5u tail, drawn again. The trim rows read -1.55 to +1.52 C.

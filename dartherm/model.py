@@ -24,8 +24,8 @@ ROW_SUPPLIES = (1.08, 1.32)
 ONE_POINT_TEMPERATURES = (-40.0, 125.0)
 ONE_POINT_TRIM = 30.0
 
-# Thermal noise factor of the latch's input pair, which starts evaluation in
-# strong inversion (gm/ID 2.9)
+# Thermal noise factor of the latch's input pair. The pair integrates in moderate
+# inversion, where the factor lies between about 0.7 and 1, so 1 errs high.
 LATCH_GAMMA = 1.0
 
 

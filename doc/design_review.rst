@@ -125,7 +125,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
    * - B2
      - The model, with the comparator's offset taken from its own runs at -40, 60 and 125 C, showed that with the first latch the offset after the two-point trim did not follow a constant plus a PTAT part. The latch's offset (up to 15 mV at its input over 25 parts) is referred through a preamp gain that is 5.4 below 50 C and 6.2 at 125 C, and the latch's own offset moved over temperature. The offset bench on the extracted comparator confirmed drifts of up to 1.8 mV between -40 and 125 C (``signoff sim signoff/dartherm.toml offset --corner tt --samples 6 --at temp=-40,125``). The latch's integration-phase noise, 1.3 mV at its input, was 0.5 C a reading.
      - high
-     - The latch's input pair went from 4 to 32 um, the cross-coupled pMOS from 1u/0.13u to 8u/0.5u, the cross-coupled nMOS from 0.5u/0.13u to 4u/1u and the tail from 2u/0.13u to 1u/0.5u. The longer cross-coupled nMOS took the bend out of the offset, and the larger pair and slower tail lower the noise. The cell was drawn again (2110 um2).
+     - The latch's input pair went from 4 to 32 um, the cross-coupled pMOS from 1u/0.13u to 8u/0.5u, the cross-coupled nMOS from 0.5u/0.13u to 4u/1u and the tail from 2u/0.13u to 2u/1u. The longer cross-coupled nMOS took the bend out of the offset, and the larger pair and slower tail lower the noise. The cell was drawn again (2110 um2).
      - The ``trim_error_*`` rows went from -7.7 and -8.3 C at -40 C (first latch) to -1.55 to +1.52 C over the eight points, the comparator offset term from 2.6 to 0.17 C at one sigma at -40 C and fast, and ``comparator_offset`` from -3.75 to +4.15 mV to -0.89 to +0.89 mV (``signoff run`` of ``.ci/run``). The latch's noise is still the largest random term, 0.37 C a reading at the worst point.
    * - B3
      - The channel deck fails its operating point at tt, 1.2 V, -40 C: at the operating point every output of the co-simulated logic is low, so no unit feeds the follower, and the transient cannot solve that state.

@@ -80,7 +80,7 @@ The comparator configuration finds no DRC violation and an LVS match in both cel
 
 The whole `.ci/run` took 43 minutes on this machine, with other simulations sharing its cores, against the plan's aim of 30 minutes. The longest parts are the 75 model runs, 30 to 39 s of CPU each (above the 30 s the plan allowed for one part), and the six trim and six agreement runs, each a whole-channel transient of 32 to 46 us. signoff notes that the operating points of the channel and supply benches converged only through ngspice's transient fallback; the logic's settle count holds the first sample until 20.6 us, so the conversion starts from settled bias nodes.
 
-The first latch, with minimum-length cross-coupled devices and 4 um input devices, gave the same rows -7.7 and -8.3 C at -40 C and 2.7 to 3.3 C elsewhere (one `.ci/run` before the latch was changed), because its offset, referred through a preamp gain that rises from 5.4 below 50 C to 6.2 at 125 C, did not follow a constant plus a PTAT part. The latch now has 32 um input devices, 8 um cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 1u/0.5u tail.
+The first latch, with minimum-length cross-coupled devices and 4 um input devices, gave the same rows -7.7 and -8.3 C at -40 C and 2.7 to 3.3 C elsewhere (one `.ci/run` before the latch was changed), because its offset, referred through a preamp gain that rises from 5.4 below 50 C to 6.2 at 125 C, did not follow a constant plus a PTAT part. The latch now has 32 um input devices, 8 um cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 2u/1u tail.
 
 ### Offset bound
 

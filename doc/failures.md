@@ -124,4 +124,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - Seen: the model's trim rows read -7.7 and -8.3 C at 3 sigma at -40 C with the first latch, while every block row was met. The offset bench on the extracted comparator, run at -40 and 125 C for six parts, showed offsets that moved by up to 1.8 mV between the two ends.
 - Cause: the latch's offset, up to 15 mV at its input, reaches the comparator input through a preamp gain that is flat below 50 C and rises to 6.2 at 125 C, and the minimum-length cross-coupled nMOS made the latch's own offset bend over temperature. Neither is removed by a trim that takes out a constant and a PTAT part. Larger input devices alone did not straighten it.
-- Fix: 32 um input devices, 8u/0.5u cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 1u/0.5u tail, drawn again. The trim rows read -1.55 to +1.52 C.
+- Fix: 32 um input devices, 8u/0.5u cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 2u/1u tail, drawn again. The trim rows read -1.55 to +1.52 C.

@@ -52,7 +52,7 @@ The model bench prints the eight row errors, the two one-point errors, and every
 
 ## Results
 
-Every figure in the first table is from `.ci/run` in a fresh clone of commit c763411 with `../shared` beside it and an empty `HOME` (later commits change only documents and plots), which calls `make check`: `signoff run signoff/dartherm.toml` ended `SIGNOFF PASS` (25 of 25 rows, 3 of 3 planted faults caught), and `signoff run signoff/comparator.toml` ended `SIGNOFF OPEN` on its tool row only. The comparator core runs from its capacitance-only extraction in every bench and block run that holds it, and dt_bias, dt_sensor and dt_cdac from their schematics. signoff labels a row "met on the schematic" when any cell of its bench has no layout. The model rows give the mean less and plus 3 sigma over 25 parts. `doc/datasheet.md` has the same table with each row's source.
+Every figure in the first table is from `.ci/run` in a fresh clone of commit c763411 with `../shared` beside it and an empty `HOME` (later commits change only documents, plots and one comment), which calls `make check`: `signoff run signoff/dartherm.toml` ended `SIGNOFF PASS` (25 of 25 rows, 3 of 3 planted faults caught), and `signoff run signoff/comparator.toml` ended `SIGNOFF OPEN` on its tool row only. The comparator core runs from its capacitance-only extraction in every bench and block run that holds it, and dt_bias, dt_sensor and dt_cdac from their schematics. signoff labels a row "met on the schematic" when any cell of its bench has no layout. The model rows give the mean less and plus 3 sigma over 25 parts. `doc/datasheet.md` has the same table with each row's source.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|

@@ -57,7 +57,7 @@ The trim coefficients come from the test mode. At 30 and 100 C and 1.2 V the tes
 
 ## Characteristics
 
-Every figure below is from the `signoff run` of `.ci/run` on this commit, unless the table names another run. The source column says whether a figure comes from the model, from schematic netlists, or from a bench in which the comparator core is its extracted layout and the other blocks are schematics. The model takes its parameters from block simulations of the same part at the same corner and mismatch sample, on the extracted comparator.
+Every figure below is from the `signoff run` of `.ci/run` on commit c763411, whose circuits, benches and code are those of this commit, unless the table names another run. The source column says whether a figure comes from the model, from schematic netlists, or from a bench in which the comparator core is its extracted layout and the other blocks are schematics. The model takes its parameters from block simulations of the same part at the same corner and mismatch sample, on the extracted comparator.
 
 | row | condition | limit | figure (least to greatest) | worst at | source |
 |---|---|---|---|---|---|

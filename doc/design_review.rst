@@ -137,4 +137,9 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - medium
      - A 3u/1u tail brings it to 0.01 mV in the same run of the latch alone. That sizing was found after the final ``.ci/run`` and is not in this design.
      - Not mended. The decision row at slow and the comparator benches at the crossings (109.1 ns at worst) pass with the present tail, and no row measures the hysteresis.
+   * - B5
+     - The model reads the latch's noise from the first device whose gate is INP and whose source is TAIL. The extraction splits the input device into one device per finger, some with drain and source swapped, so the model integrates gm over one finger of eight and overstates the latch noise of the drawn latch about three times (1.04 mV instead of 0.37 mV at its input at 125 C, summed over every finger in a separate run of the latch alone). Its latch search also steps by 78 uV, about half the bend that matters, so a latch without mismatch reads offsets of +-39 uV that change sign with temperature.
+     - medium
+     - Sum gm and charge over every finger of the input device in either orientation, and search the latch in 13 decisions. Not made: found after the final ``.ci/run``.
+     - Not mended. The error is pessimistic: the trim rows are met with the latch's noise overstated, and the budget in ``doc/datasheet.md`` carries the overstated figure.
 

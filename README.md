@@ -106,7 +106,7 @@ Each was run once with the command given, from `benches/runs.toml`, which adds t
 | DAC transfer (finding 4, first latch, not repeated) | steps of 0.995 LSB at 511/512 and 639/640, every step from 0.990 to 1.009 LSB, no mismatch; 0.92 and 0.62 LSB at 511/512 with mismatch samples 1 and 2 | `make dac-transfer` |
 | switch junctions | the MSB switch has 0.41 um2 of drain area | `make junction-op` |
 
-The latch's threshold depends by 0.12 mV on the SR latch's previous state at ss, 1.2 V, 125 C (no mismatch, latch alone); a stronger tail (3u/1u) brings it to 0.01 mV but was found after the final CI run and is not in this design (review item B4). One probe beyond the crossing corners found a miss in the bias. With ss devices, best-case passives, 1.08 V and 125 C (`signoff sim benches/runs.toml sensor_op --corner slow_devices_fast_passives --at temp=125`), the source of NCAS, the cascode above VG and the core cascode sit 9, 28 and 4 mV below saturation. The follower and the units keep their margins, and the channel still converts there with code 764 and +0.79 LSB of fractional error (`channel_corner` at the same point).
+The model overstates the drawn latch's noise about three times, because it reads the gm of one finger of the input device, and its latch search steps by 78 uV (review item B5); the trim rows are met with that pessimistic figure. The latch's threshold depends by 0.12 mV on the SR latch's previous state at ss, 1.2 V, 125 C (no mismatch, latch alone); a stronger tail (3u/1u) brings it to 0.01 mV but was found after the final CI run and is not in this design (review item B4). One probe beyond the crossing corners found a miss in the bias. With ss devices, best-case passives, 1.08 V and 125 C (`signoff sim benches/runs.toml sensor_op --corner slow_devices_fast_passives --at temp=125`), the source of NCAS, the cascode above VG and the core cascode sit 9, 28 and 4 mV below saturation. The follower and the units keep their margins, and the channel still converts there with code 764 and +0.79 LSB of fractional error (`channel_corner` at the same point).
 
 `doc/plots/conversion.png` shows one conversion at typical (`make plots`, first latch, not repeated), `doc/plots/code_vs_temperature.png` and `doc/plots/trim_error.png` the datasheet's curves (`make datasheet-plots`), and `doc/plots/dt_preamp.png` and `doc/plots/dt_latch.png` the drawn cells (`make layout-plots`).
 

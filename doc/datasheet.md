@@ -127,4 +127,4 @@ The largest figure of the trim rows is at 60 C and 1.08 V at typical. There the 
 | quantization | 0.05 |
 | root sum of squares | 0.44, so 1.31 at 3 sigma |
 
-The trim points add their own noise, small because the search counts 64 decisions a code, and the row itself reads -1.55 C, the mean less 3 sigma of the 25 parts. The latch is the largest random term, and the comparator offset's departure from constant plus PTAT, which was the largest term of all with the first, smaller latch (7.7 C at 3 sigma at -40 C), is now 0.02 C.
+The trim points add their own noise, small because the search counts 64 decisions a code, and the row itself reads -1.55 C, the mean less 3 sigma of the 25 parts. The latch's figure is pessimistic: the model integrates the gm of one of the eight fingers of the drawn input device, and a run of the latch alone with every finger summed gives about a third of its noise (review item B5). The latch is the largest random term, and the comparator offset's departure from constant plus PTAT, which was the largest term of all with the first, smaller latch (7.7 C at 3 sigma at -40 C), is now 0.02 C.

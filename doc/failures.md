@@ -125,3 +125,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: the model's trim rows read -7.7 and -8.3 C at 3 sigma at -40 C with the first latch, while every block row was met. The offset bench on the extracted comparator, run at -40 and 125 C for six parts, showed offsets that moved by up to 1.8 mV between the two ends.
 - Cause: the latch's offset, up to 15 mV at its input, reaches the comparator input through a preamp gain that is flat below 50 C and rises to 6.2 at 125 C, and the minimum-length cross-coupled nMOS made the latch's own offset bend over temperature. Neither is removed by a trim that takes out a constant and a PTAT part. Larger input devices alone did not straighten it.
 - Fix: 32 um input devices, 8u/0.5u cross-coupled pMOS, 4u/1u cross-coupled nMOS and a 2u/1u tail, drawn again. The trim rows read -1.55 to +1.52 C.
+
+## Latch sizing
+
+- Cross-coupled pMOS of 1u made the latch's threshold follow the SR latch's state when hot (0.24 to 0.35 mV at 125 C, tt, latch alone), because regeneration became slow. They stay at 0.5u.
+- With the tail drawn as 0.5u/0.5u halves, DRC M1.b failed: the TAIL tap pad came 0.055 um from the gate's Metal1 bar on a finger only 0.5 um tall. The tail is drawn as halves of 1u/1u.
+- With the present 2u/1u tail the extracted latch's threshold still moves by -73/+163 uV with the SR latch's state at ss, 125 C; a 3u/1u tail brings it to -6/+15 uV but came after the final CI run (review item B4).

@@ -3,8 +3,9 @@
 `timescale 1ns / 1ps
 
 module dt_sar_cosim (
-    input  logic [8:0]  inputs,       // clk rst_n run dem_fix dem_sel[3:0] decision
-    output logic [31:0] outputs       // sel[8:0] top_rst dac[9:0] latch_clk code[9:0] code_valid
+    input  logic [9:0]  inputs,       // clk rst_n run dem_fix dem_sel[3:0] decision enable
+    output logic [31:0] outputs,      // sel[8:0] top_rst dac[9:0] latch_clk code[9:0] code_valid
+    output logic        powered       // bias_en
 );
 
     logic [8:0]  sel;
@@ -20,18 +21,20 @@ module dt_sar_cosim (
 
     // test mode off
     dt_sar sar (
-        .clk           (inputs[8]),
-        .rst_n         (inputs[7]),
-        .run           (inputs[6]),
+        .clk           (inputs[9]),
+        .rst_n         (inputs[8]),
+        .enable        (inputs[0]),
+        .run           (inputs[7]),
         .test_en       (1'b0),
         .test_code     (10'd0),
-        .dem_fix       (inputs[5]),
-        .dem_sel       (inputs[4:1]),
-        .decision      (inputs[0]),
+        .dem_fix       (inputs[6]),
+        .dem_sel       (inputs[5:2]),
+        .decision      (inputs[1]),
         .sel           (sel),
         .top_rst       (top_rst),
         .dac           (dac),
         .latch_clk     (latch_clk),
+        .bias_en       (powered),
         .code          (code),
         .code_valid    (code_valid),
         .sum           (sum),

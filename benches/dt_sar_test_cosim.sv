@@ -1,4 +1,4 @@
-// Flat vectors around dt_sar with its test mode for the d_cosim instance of a threshold search.
+// Flat vectors around dt_sar with its test mode for the d_cosim instance of a threshold search, never powered down.
 
 `timescale 1ns / 1ps
 
@@ -17,10 +17,12 @@ module dt_sar_test_cosim (
     logic [13:0] sum;
     logic        sum_valid;
     logic [3:0]  pointer;
+    logic        bias_en;
 
     dt_sar sar (
         .clk           (inputs[19]),
         .rst_n         (inputs[18]),
+        .enable        (1'b1),
         .run           (inputs[17]),
         .test_en       (inputs[10]),
         .test_code     (inputs[9:0]),
@@ -31,6 +33,7 @@ module dt_sar_test_cosim (
         .top_rst       (top_rst),
         .dac           (dac),
         .latch_clk     (latch_clk),
+        .bias_en       (bias_en),
         .code          (code),
         .code_valid    (code_valid),
         .sum           (sum),

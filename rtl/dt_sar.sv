@@ -5,6 +5,7 @@
 module dt_sar (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,       // low powers the channel down
     input  logic        run,
     input  logic        test_en,
     input  logic [9:0]  test_code,    // LSBs lowered in a forced compare
@@ -15,6 +16,7 @@ module dt_sar (
     output logic        top_rst,
     output logic [9:0]  dac,          // 1 puts the bit's bottom plate on VREF
     output logic        latch_clk,
+    output logic        bias_en,      // EN of the channel
     output logic [9:0]  code,
     output logic        code_valid,
     output logic [13:0] sum,
@@ -62,8 +64,9 @@ module dt_sar (
     endfunction
 
     // SEQUENCE
-    // After reset the logic idles for SETTLE_CYCLES (20 us), so the bias and VCM settle before the first
-    // sample whatever run and test_en do. In IDLE test_en takes precedence over run. A conversion
+    // After reset, and after every rise of enable, the logic idles for SETTLE_CYCLES (20 us), so the bias
+    // and VCM settle before the first sample whatever run and test_en do. enable low ends any sequence at
+    // once and clears the partial sum, so no code taken on a dead or starting bias reaches a sum. In IDLE test_en takes precedence over run. A conversion
     // sequence looks at test_en only when a conversion ends, and returns to IDLE if it is high. A test
     // sequence ignores run and ends at the first rising edge that sees test_en low, in any phase.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -79,6 +82,7 @@ module dt_sar (
             trial         <= '0;
             fix_last      <= 1'b0;
             held_last     <= '0;
+            bias_en       <= 1'b0;
             sel           <= 9'b1;
             top_rst       <= 1'b1;
             dac           <= '1;
@@ -92,6 +96,7 @@ module dt_sar (
         end else begin
             code_valid <= 1'b0;
             sum_valid  <= 1'b0;
+            bias_en    <= enable;
             fix_last   <= dem_fix;
             held_last  <= held;
             if (settle != SETTLE_CYCLES)
@@ -107,7 +112,21 @@ module dt_sar (
             if (phase == FORCE)
                 test_decision <= decision;
 
-            if (testing && !test_en) begin
+            // POWER-DOWN
+            if (!enable) begin
+                phase    <= IDLE;
+                testing  <= 1'b0;
+                count    <= '0;
+                trial    <= '0;
+                settle   <= '0;
+                partial  <= '0;
+                rotation <= '0;
+                stale    <= 1'b0;
+                top_rst  <= 1'b1;
+                dac      <= '1;
+                fire     <= 1'b0;
+                sel      <= one_hot(active);
+            end else if (testing && !test_en) begin
                 phase   <= IDLE;
                 testing <= 1'b0;
                 count   <= '0;

@@ -5,6 +5,7 @@
 module dt_sar_model (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        run,
     input  logic        test_en,
     input  logic [9:0]  test_code,
@@ -15,6 +16,7 @@ module dt_sar_model (
     output logic        top_rst,
     output logic [9:0]  dac,
     output logic        latch_clk,
+    output logic        bias_en,
     output logic [9:0]  code,
     output logic        code_valid,
     output logic [13:0] sum,
@@ -110,6 +112,7 @@ module dt_sar_model (
             sum_valid      = 1'b0;
             pointer        = '0;
             test_decision  = 1'b0;
+            bias_en        = 1'b0;
         end else begin
             if (edges <= SETTLE)
                 edges = edges + 1;
@@ -125,8 +128,21 @@ module dt_sar_model (
             end
             last_fix  = dem_fix;
             last_unit = fixed_unit(dem_sel);
+            bias_en   = enable;
 
-            case (mode)
+            // POWER-DOWN
+            // Any sequence ends where it is, the partial sum goes, and the settle count starts again. A
+            // forced compare that fired in the last cycle is still registered.
+            if (!enable) begin
+                if (mode == TESTING && cycle >= LAST_TRIAL)
+                    test_decision = decision;
+                mode  = WAITING;
+                cycle = 0;
+                edges = 0;
+                kept  = 0;
+                total = 0;
+                taken = 0;
+            end else case (mode)
                 WAITING: begin
                     if (dem_fix)
                         unit = fixed_unit(dem_sel);

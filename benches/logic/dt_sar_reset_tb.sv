@@ -5,13 +5,15 @@
 module dt_sar_reset_tb;
 
     localparam real PERIOD = 500.0;
-    localparam int OUTPUT_BITS = 52;
+    localparam int OUTPUT_BITS = 53;
 
     // INPUTS
-    // Everything is unknown until reset. run and test_en stay unknown through most of the settle count,
-    // and test_code is known only while test_en is high. The latch output is unknown until it first fires.
+    // Everything is unknown until reset, and enable is known from its release. run and test_en stay unknown
+    // through most of the settle count, and test_code is known only while test_en is high. The latch output
+    // is unknown until it first fires.
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
+    logic       enable = 1'bx;
     logic       run = 1'bx;
     logic       test_en = 1'bx;
     logic [9:0] test_code = 'x;
@@ -23,6 +25,7 @@ module dt_sar_reset_tb;
     logic        top_rst;
     logic [9:0]  dac;
     logic        latch_clk;
+    logic        bias_en;
     logic [9:0]  code;
     logic        code_valid;
     logic [13:0] sum;
@@ -51,7 +54,7 @@ module dt_sar_reset_tb;
     int                       sums = 0;
     int                       decisions = 0;
 
-    assign outputs = {sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision};
+    assign outputs = {sel, top_rst, dac, latch_clk, bias_en, code, code_valid, sum, sum_valid, pointer, test_decision};
 
     always #(PERIOD / 4) begin
         if (watching) begin
@@ -93,13 +96,14 @@ module dt_sar_reset_tb;
         cycles(2);
         dem_fix = 1'b1;
         dem_sel = 4'd2;
+        enable = 1'b1;
         #60 rst_n = 1'b1;
 
         // settle count with run and test_en still unknown
         cycles(30);
         run = 1'b0;
         test_en = 1'b0;
-        cycles(2);
+        cycles(12);
 
         // ten conversions, the pointer choice released after the first
         run = 1'b1;
@@ -119,6 +123,16 @@ module dt_sar_reset_tb;
         test_en = 1'b0;
         cycles(2);
         test_code = 'x;
+        cycles(25);
+
+        // a power-down in the middle of a conversion
+        run = 1'b1;
+        cycles(60);
+        enable = 1'b0;
+        cycles(10);
+        enable = 1'b1;
+        cycles(70);
+        run = 1'b0;
         cycles(25);
 
         watching = 1'b0;

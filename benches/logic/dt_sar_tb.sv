@@ -14,6 +14,7 @@ module dt_sar_tb;
     // INPUTS
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       enable = 1'b1;
     logic       run = 1'b0;
     logic       test_en = 1'b0;
     logic [9:0] test_code = '0;
@@ -26,6 +27,7 @@ module dt_sar_tb;
     logic        design_top_rst, model_top_rst;
     logic [9:0]  design_dac, model_dac;
     logic        design_latch_clk, model_latch_clk;
+    logic        design_bias_en, model_bias_en;
     logic [9:0]  design_code, model_code;
     logic        design_code_valid, model_code_valid;
     logic [13:0] design_sum, model_sum;
@@ -34,15 +36,17 @@ module dt_sar_tb;
     logic        design_test_decision, model_test_decision;
 
     dt_sar dut (
-        .clk, .rst_n, .run, .test_en, .test_code, .dem_fix, .dem_sel, .decision,
+        .clk, .rst_n, .enable, .run, .test_en, .test_code, .dem_fix, .dem_sel, .decision,
         .sel(design_sel), .top_rst(design_top_rst), .dac(design_dac), .latch_clk(design_latch_clk),
+        .bias_en(design_bias_en),
         .code(design_code), .code_valid(design_code_valid), .sum(design_sum), .sum_valid(design_sum_valid),
         .pointer(design_pointer), .test_decision(design_test_decision)
     );
 
     dt_sar_model model (
-        .clk, .rst_n, .run, .test_en, .test_code, .dem_fix, .dem_sel, .decision,
+        .clk, .rst_n, .enable, .run, .test_en, .test_code, .dem_fix, .dem_sel, .decision,
         .sel(model_sel), .top_rst(model_top_rst), .dac(model_dac), .latch_clk(model_latch_clk),
+        .bias_en(model_bias_en),
         .code(model_code), .code_valid(model_code_valid), .sum(model_sum), .sum_valid(model_sum_valid),
         .pointer(model_pointer), .test_decision(model_test_decision)
     );
@@ -81,6 +85,7 @@ module dt_sar_tb;
         compare("top_rst", design_top_rst, model_top_rst);
         compare("dac", design_dac, model_dac);
         compare("latch_clk", design_latch_clk, model_latch_clk);
+        compare("bias_en", design_bias_en, model_bias_en);
         compare("code", design_code, model_code);
         compare("code_valid", design_code_valid, model_code_valid);
         compare("sum", design_sum, model_sum);
@@ -521,6 +526,98 @@ module dt_sar_tb;
         dem_fix = 1'b0;
     endtask
 
+    // POWER-DOWN (DESIGN REVIEW FINDING 29)
+    // enable falls with run high and stays low for a while, the die warms meanwhile, and enable rises. The
+    // logic sees enable at the next rising edge, so the latch may still fire in the cycle where it falls.
+    // From that edge on no code, sum or latch fire may appear, the plates stay reset and the DAC on VREF. After it
+    // rises the first plate release waits for the settle count, and the next sum holds nine fresh codes.
+    task automatic sleep_and_wake(input int low_cycles, input real new_step, input string label);
+        bit found;
+        int codes_before;
+        int sums_before;
+        int fires_before;
+        int first_fresh;
+        realtime woke_at;
+
+        codes_before = codes_seen;
+        sums_before = sums_seen;
+        enable = 1'b0;
+        next_cycle();
+        fires_before = fires;
+        expect_that(design_bias_en === 1'b0, $sformatf("%s: bias_en still high after enable fell", label));
+        expect_that(design_top_rst === 1'b1 && design_dac === 10'h3ff,
+                    $sformatf("%s: plates not reset or DAC not on VREF in power-down", label));
+        step_now = new_step;
+        cycles(low_cycles - 1);
+        expect_that(codes_seen == codes_before && sums_seen == sums_before,
+                    $sformatf("%s: a code or sum while enable was low", label));
+        expect_that(fires == fires_before, $sformatf("%s: the latch fired while enable was low", label));
+
+        enable = 1'b1;
+        woke_at = $realtime;
+        first_release = -1;
+        first_fresh = codes_seen;
+        wait_release(60, found);
+        expect_that(found, $sformatf("%s: no plate release after enable rose", label));
+        expect_that(first_release - woke_at >= SETTLE_NS + SAMPLE_NS,
+                    $sformatf("%s: plate release %0t ns after enable rose", label, first_release - woke_at));
+        expect_that(first_release - woke_at <= SETTLE_NS + SAMPLE_NS + PERIOD,
+                    $sformatf("%s: plate release as late as %0t ns after enable rose", label, first_release - woke_at));
+        if (run && !test_en) begin
+            wait_sum(SUM_CYCLES + 4, found);
+            expect_that(found && codes_seen - first_fresh == 9,
+                        $sformatf("%s: %0d codes up to the first sum after the wake", label, codes_seen - first_fresh));
+            expect_that(last_sum == 9 * int'($floor(new_step)),
+                        $sformatf("%s: sum %0d after the wake, expected %0d", label, last_sum, 9 * int'($floor(new_step))));
+        end
+    endtask
+
+    task automatic power_down;
+        bit found;
+        dem_fix = 1'b0;
+        step_now = 480.3;
+        run = 1'b1;
+        wait_sum(SUM_CYCLES + 2 * SEQUENCE_CYCLES, found);
+        expect_that(found, "power-down: no sum before the first case");
+
+        // in the middle of a sum, while the next conversion samples
+        for (int index = 0; index < 4; index++)
+            wait_code(SEQUENCE_CYCLES + 2, found);
+        cycles(3);
+        sleep_and_wake(30, 701.6, "enable low mid-sum");
+
+        // in the middle of a conversion, five bit cycles after the plate release
+        wait_code(SEQUENCE_CYCLES + 2, found);
+        wait_release(SEQUENCE_CYCLES + 2, found);
+        cycles(6);
+        sleep_and_wake(80, 455.2, "enable low mid-conversion");
+
+        // one cycle low is enough to restart the settle count
+        wait_release(SEQUENCE_CYCLES + 2, found);
+        cycles(2);
+        sleep_and_wake(1, 612.7, "enable low for one cycle");
+
+        // in a test sequence, during the forced compares
+        stop_converting();
+        dem_fix = 1'b1;
+        dem_sel = 4'd5;
+        test_code = 10'd590;
+        step_now = 590.3;
+        test_en = 1'b1;
+        cycles(FORCE_DELAY_CYCLES + 6);
+        sleep_and_wake(20, 590.3, "enable low in test mode");
+        test_en = 1'b0;
+        cycles(3);
+        dem_fix = 1'b0;
+
+        // enable low in IDLE within the settle count after a reset
+        reset_logic(1);
+        cycles(10);
+        run = 1'b1;
+        sleep_and_wake(5, 520.4, "enable low within the settle count");
+        stop_converting();
+    endtask
+
     // RANDOM RUNS
     // Each run has a fixed seed and a fixed number of cycles. The rates are per thousand cycles.
     int random_codes = 0;
@@ -531,7 +628,7 @@ module dt_sar_tb;
 
     task automatic random_run(input int run_seed, input int length, input int run_rise, input int run_fall,
                               input int test_rise, input int test_fall, input int choice_rate,
-                              input int reset_rate, input int noise);
+                              input int reset_rate, input int noise, input int sleep_rate = 0);
         int draw;
         int codes_before;
         int sums_before;
@@ -567,6 +664,13 @@ module dt_sar_tb;
             step_now = ({$random(seed)} % 1023) + 0.01 * (1 + {$random(seed)} % 98);
             draw = {$random(seed)} % 4;
             test_code = draw == 0 ? {$random(seed)} % 1024 : int'($floor(held_step)) - 2 + {$random(seed)} % 5;
+            if (sleep_rate > 0) begin
+                draw = {$random(seed)} % 1000;
+                if (enable && draw < sleep_rate)
+                    enable = 1'b0;
+                else if (!enable && draw < 100)
+                    enable = 1'b1;
+            end
             draw = {$random(seed)} % 1000;
             if (draw < reset_rate) begin
                 reset_logic(1 + {$random(seed)} % 3);
@@ -576,6 +680,7 @@ module dt_sar_tb;
             end
         end
         flip_permille = 0;
+        enable = 1'b1;
         random_codes = random_codes + codes_seen - codes_before;
         random_sums = random_sums + sums_seen - sums_before;
     endtask
@@ -590,6 +695,9 @@ module dt_sar_tb;
         random_run(41,   6000,  20,   2,   3,   30,   3,     1,  100);
         random_run(53,   6000,  10,   1,   1,   10,   1,     0,  500);
         random_run(67,   6000, 200, 200, 100,  100,  50,     5,   50);
+        //         seed  cycles run+ run- test+ test- choice reset noise sleep
+        random_run(71,   8000,  30,   3,   3,   30,   3,     1,    0,    2);
+        random_run(83,   6000, 100, 100,  50,  100,  20,     2,   50,   20);
         random_compares = fires - compares_before;
         $display("random runs: %0d codes, %0d sums, %0d latch fires, %0d resets, %0d out-of-range units",
                  random_codes, random_sums, random_compares, random_resets, random_out_of_range);
@@ -607,6 +715,7 @@ module dt_sar_tb;
         run_toggles();
         choice_changes();
         test_mode();
+        power_down();
         random_runs();
         expect_that(checks > 100000, "too few checks");
         $display("checks = %0d", checks);

@@ -15,6 +15,7 @@ module cosim_tb;
     logic [31:0] channel_outputs;
     logic [31:0] test_outputs;
     logic        tested;
+    logic        powered;
 
     real step_lsb = 590.3;
     int  errors = 0;
@@ -22,8 +23,9 @@ module cosim_tb;
 
     // The pointer is held at unit 4, as the trim search does.
     dt_sar_cosim channel (
-        .inputs  ({clk, rst_n, run, 1'b1, 4'd4, channel_decision}),
-        .outputs (channel_outputs)
+        .inputs  ({clk, rst_n, run, 1'b1, 4'd4, channel_decision, 1'b1}),
+        .outputs (channel_outputs),
+        .powered (powered)
     );
 
     dt_sar_test_cosim search (
@@ -95,16 +97,21 @@ module cosim_tb;
 
     initial begin
         if ($bits(channel.inputs) > 32 || $bits(channel.outputs) > 32 || $bits(search.inputs) > 32
-                || $bits(search.outputs) > 32 || $bits(search.tested) > 32)
+                || $bits(search.outputs) > 32 || $bits(search.tested) > 32 || $bits(channel.powered) > 32)
             $display("error: a wrapper port is wider than 32 bits");
 
-        #300 rst_n = 1'b1;
+        #290;
+        if (powered !== 1'b0)
+            $display("error: bias_en is %b under reset", powered);
+        #10 rst_n = 1'b1;
         run = 1'b1;
 
         // two conversions in both wrappers
         @(posedge channel_outputs[0]);
         @(posedge channel_outputs[0]);
         $display("code %0d", channel_outputs[10:1]);
+        if (powered !== 1'b1)
+            $display("error: the channel wrapper holds bias_en at %b with enable high", powered);
         run = 1'b0;
         repeat (25) @(posedge clk);
         comparing = 1'b0;

@@ -6,6 +6,7 @@ module sar_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        enable = 1'b1;
     logic        run = 1'b0;
     logic        test_en = 1'b0;
     logic [9:0]  test_code = '0;
@@ -16,6 +17,7 @@ module sar_tb;
     logic        top_rst;
     logic [9:0]  dac;
     logic        latch_clk;
+    logic        bias_en;
     logic [9:0]  code;
     logic        code_valid;
     logic [13:0] sum;
@@ -64,11 +66,11 @@ module sar_tb;
 
         #1 rst_n = 1'b0;
         #9;
-        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
+        if ((^{sel, top_rst, dac, latch_clk, bias_en, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
             $display("unknown output under reset");
         #990 rst_n = 1'b1;
         #100;
-        if ((^{sel, top_rst, dac, latch_clk, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
+        if ((^{sel, top_rst, dac, latch_clk, bias_en, code, code_valid, sum, sum_valid, pointer, test_decision}) === 1'bx)
             $display("unknown output after reset");
         // the settle count of 40 cycles, then twenty conversions
         run = 1'b1;

@@ -4,8 +4,11 @@
 
 * SUPPLIES AND REFERENCE
 * VDD rises from 0 over 10 us through the supply's resistance, while the reference, the clock and the
-* logic's own supply are already up.
-VDD vdd_source 0 pwl(0 0 10u {vdd})
+* logic's own supply are already up. supply_delay holds VDD at 0 for a while, so that with
+* --at supply_delay=10u the analog supply is in range only 9.7 us after reset is released (design
+* review finding 24).
+.param supply_delay = 0
+VDD vdd_source 0 pwl(0 0 {supply_delay} 0 {supply_delay + 10u} {vdd})
 RDD vdd_source vdd 1
 VREFSRC vref_source 0 {vref}
 RREF vref_source vref 50

@@ -36,9 +36,9 @@ The comparator core (dt_preamp and dt_latch) is drawn by `layout/comparator.py` 
 
 ### Logic
 
-`rtl/dt_sar.sv` is one synchronous module with an asynchronous reset. After reset it waits 40 cycles (20 us) before the first sample, whatever `run` does, so the bias has settled when the first step is taken (design review finding 20). The partial sum is cleared whenever a sequence leaves idle and whenever `dem_fix` or the held pointer changes, so every sum holds nine codes taken after the change (finding 19). In test mode the sample and step phases run as usual, the forced code reaches the DAC in the cycle of the last SAR bit, and one registered decision a cycle follows while `test_en` stays high. `doc/datasheet.md` gives the timing.
+`rtl/dt_sar.sv` is one synchronous module with an asynchronous reset. After reset it waits 40 cycles (20 us) before the first sample, whatever `run` does, so the bias has settled when the first step is taken (design review finding 20). The partial sum is cleared whenever a sequence leaves idle and whenever `dem_fix` or the held pointer changes, so every sum holds nine codes taken after the change (finding 19). With `enable` low the logic returns to idle at the next rising edge from any phase, clears the partial sum, gives no `code_valid` or `sum_valid` and lowers `bias_en`, the EN input of the channel. The settle count runs again after `enable` rises, so no code taken on a dead or starting bias reaches a sum (finding 29). In test mode the sample and step phases run as usual, the forced code reaches the DAC in the cycle of the last SAR bit, and one registered decision a cycle follows while `test_en` stays high. `doc/datasheet.md` gives the timing.
 
-The logic bench (`benches/logic/`, run by `dartherm/logic.py`) puts a reference model, written apart from the RTL, beside it in Icarus and compares every output twice a cycle over directed cases (pointers, codes, `run` and `dem_fix` toggled mid-sum, the settle count, test mode) and six seeded random runs. The reset test drives X on every input before and during reset and counts output bits that are X or Z afterwards. `dartherm/flow.py` takes the RTL through OpenROAD-flow-scripts for ihp-sg13g2 (synthesis with `read_slang`) to a routed design and times it at the slow and the fast corner with a 5 % derate, each corner on its own.
+The logic bench (`benches/logic/`, run by `dartherm/logic.py`) puts a reference model, written apart from the RTL, beside it in Icarus and compares every output twice a cycle over directed cases (pointers, codes, `run` and `dem_fix` toggled mid-sum, the settle count, test mode, `enable` low mid-sum, mid-conversion, for one cycle, in test mode and within the settle count) and eight seeded random runs, two of which also toggle `enable`. The reset test drives X on every input before and during reset and counts output bits that are X or Z afterwards. `dartherm/flow.py` takes the RTL through OpenROAD-flow-scripts for ihp-sg13g2 (synthesis with `read_slang`) to a routed design and times it at the slow and the fast corner with a 5 % derate, each corner on its own.
 
 ### Model
 

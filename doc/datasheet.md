@@ -14,8 +14,10 @@ The analog channel (`dt_channel`) and its logic (`dt_sar`) are separate blocks. 
 | RST | dt_channel | in | top-plate reset, from `top_rst` |
 | D0 to D9 | dt_channel | in | DAC bits, from `dac[9:0]`; 1 keeps a bit's bottom plates on VREF |
 | LCLK | dt_channel | in | latch clock, from `latch_clk` |
+| EN | dt_channel | in | high runs the channel, low powers it down; from `bias_en` |
 | DEC | dt_channel | out | comparator decision, to `decision`; 1 while TOPD is above TOPS |
 | clk, rst_n | dt_sar | in | 2 MHz clock; asynchronous reset, active low |
+| enable | dt_sar | in | high runs, low powers the channel down and ends any sequence |
 | run | dt_sar | in | convert continuously while high |
 | dem_fix, dem_sel[3:0] | dt_sar | in | hold the DEM pointer at `dem_sel` (0 to 8; 9 to 15 read as 0) |
 | test_en, test_code[9:0] | dt_sar | in | test mode and its forced code |
@@ -23,6 +25,7 @@ The analog channel (`dt_channel`) and its logic (`dt_sar`) are separate blocks. 
 | sum[13:0], sum_valid | dt_sar | out | nine-conversion reading, valid for one cycle |
 | pointer[3:0] | dt_sar | out | DEM pointer of the last code |
 | test_decision | dt_sar | out | registered decision of the last forced compare |
+| bias_en | dt_sar | out | `enable` registered at each rising edge, low under reset; drives EN |
 
 ## Timing
 
@@ -30,13 +33,17 @@ All counts are cycles of the 2 MHz clock (500 ns).
 
 | phase | cycles | what happens |
 |---|---|---|
-| settle after reset | 40 | nothing is sampled until 20 us after `rst_n` rises, whatever `run` does |
+| settle after reset or wake | 40 | nothing is sampled until 20 us after `rst_n` or `enable` rises, whatever `run` does |
 | sample | 8 | unit p alone feeds the follower, both top plates on VCM |
 | step | 2 | both plates are released, then the other eight units are steered in |
 | convert | 10 | one bit a cycle, MSB first, latch clocked half a cycle after each DAC update |
 | end | 1 | `code_valid`, and `sum_valid` after the ninth conversion |
 
-A conversion takes 21 cycles (10.5 us), and a reading 94.5 us. The sum is cleared whenever a sequence starts from idle and whenever `dem_fix` or the held pointer changes, so every `sum` holds nine codes taken after the change. `rst_n` may be released at any time, because the settle count leaves the logic idle for 40 cycles, and it is not timed by the flow.
+A conversion takes 21 cycles (10.5 us), and a reading 94.5 us. The sum is cleared whenever a sequence starts from idle and whenever `dem_fix` or the held pointer changes, so every `sum` holds nine codes taken after the change. `rst_n` is not timed by the flow. The settle count starts when `rst_n` or `enable` rises, and the bias starts at the same edge, so VDD must be in range 20 us or more before either rises (design review finding 24). A supply that comes up later gives codes on a bias that is still starting.
+
+## Power-down
+
+With `enable` low the logic returns to idle at the next rising edge, whatever it was doing. It holds the top plates on their reset, the DAC bottom plates on VREF and the latch clock low, clears the partial sum, and gives no `code_valid` or `sum_valid`. `bias_en` falls at the same edge and turns every current of the channel off: PBIAS goes to VDD, so the pMOS mirrors and the preamp tail stop, NG, NBIAS and VG go to VSS, and the start-up branch is cut. The last complete `sum` is kept. When `enable` rises, the bias starts through its own start-up branch and the settle count runs again before the first sample, so the first sum after a wake holds nine codes taken on a settled bias. `bias_en` is low while `rst_n` is low as well.
 
 In test mode (`test_en` high in idle, ahead of `run`) the sample and step phases run as in a conversion. The DAC holds code 0 until the cycle in which a conversion would try its LSB, and takes `~test_code` from then on, a new code at each rising edge. The first forced compare therefore sees the same hold as the last bit of a conversion. The latch fires once a cycle, and each decision is registered into `test_decision` at the next rising edge. If the edge that first sees `test_en` is E, the plates are released at E+8, the first forced code is read at E+19 and its decision appears after E+20. A tester that picks each code from the last decision must read the decision ahead of the register or take one decision every two cycles. Lowering `test_en` ends the sequence without a code or a sum, and raising it again takes a fresh sample.
 

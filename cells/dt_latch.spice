@@ -14,7 +14,7 @@ XBP3 RESET CLKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * 1.2 V, 30 mismatch seeds). Cross pMOS of 1u slowed regeneration so much that the SR latch's
 * state reached OA and OB when hot, a hysteresis of 0.35 mV at 125 C (tt, 1.2 V, no mismatch),
 * so they stay at 0.5u.
-XTAIL TAIL RESET VDD VDD sg13_lv_pmos w=2u l=1u  $ IC 115 at VSG 1.2 V, about 50 uA
+XTAIL TAIL RESET VDD VDD sg13_lv_pmos w=3u l=1u  $ IC 115, gm/ID 1.8 at VSG 1.2 V, about 75 uA, fast enough to forget the last decision
 XINP XA INP TAIL VDD sg13_lv_pmos w=32u l=0.5u ng=8  $ IC 0.7, gm/ID 21 at the mean 0.29 uA/um of the integration
 XINN XB INN TAIL VDD sg13_lv_pmos w=32u l=0.5u ng=8
 XCPA OA OB XA VDD sg13_lv_pmos w=8u l=0.5u ng=2  $ IC 1.7, gm/ID 16 at mid-swing

@@ -23,7 +23,7 @@ LOAD_W, LOAD_L = 1.0, 28.2                     # XRP1, XRP2, XRN1, XRN2
 
 # LATCH SIZES (cells/dt_latch.spice)
 LATCH_L = 0.13
-LATCH_TAIL_W, LATCH_TAIL_L = 2.0, 1.0           # drawn as a half in each copy
+LATCH_TAIL_W, LATCH_TAIL_L = 3.0, 1.0           # drawn as a half in each copy
 LATCH_INPUT_W, LATCH_INPUT_L, LATCH_INPUT_NG = 32.0, 0.5, 8
 CROSS_P_W, CROSS_P_L, CROSS_P_NG = 8.0, 0.5, 2
 CROSS_N_W, CROSS_N_L, CROSS_N_NG = 4.0, 1.0, 2

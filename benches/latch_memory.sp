@@ -48,6 +48,7 @@ alterparam common = $&common
 set supply = "$&supply"
 
 * SEARCH
+* A maximum step of 5 ns reads within 1 uV of steps of 0.5 ns (ss, 1.2 V, 125 C) in a sixth of the time.
 * DEC is high when INP is above INN by more than the threshold. For each previous decision the
 * threshold is bisected from -2 to +2 mV in 13 decisions, after both ends are checked.
 save v(dec)

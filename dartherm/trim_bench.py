@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from dartherm import trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,8 +33,11 @@ CONVERSION_EDGES = 13         # plate release to code_valid in a normal conversi
 BEFORE_EDGE = 25e-9
 AFTER_EDGE = 50e-9
 
-SAVED = ["v(dec)", "v(tested)", "v(valid)", "v(rst)"] + [f"v(c{bit})" for bit in range(BITS)] \
-    + [f"v(d{bit})" for bit in range(BITS)]
+SAVED = ["v(dec)", "v(tested)", "v(valid)", "v(rst)", "v(xchannel.topd)", "v(xchannel.tops)"] \
+    + [f"v(c{bit})" for bit in range(BITS)] + [f"v(d{bit})" for bit in range(BITS)]
+
+# The conversion's residue is read 50 ns before code_valid, while the DAC still holds the final code.
+RESIDUE_BEFORE = 50e-9
 
 
 class SimulationFailed(RuntimeError):
@@ -116,6 +121,8 @@ class Channel:
         self.code = 0
         self.end = None
         self.decisions = []
+        self.residue = None
+        self.plates = []
 
     def level(self, value, name):
         if value > 0.8 * self.supply:
@@ -151,6 +158,8 @@ class Channel:
         release = self.release()
         self.pipe.alter("vtest", self.supply)
 
+        self.stop_at(edge(edge_index(release) + CONVERSION_EDGES) - RESIDUE_BEFORE)
+        self.residue = self.plate_difference()
         valid = self.pipe.run_until(f"v(valid) > {self.supply / 2:g}")
         if edge_index(valid) - edge_index(release) != CONVERSION_EDGES:
             raise SimulationFailed(f"plates released at {release:.4e} s and code valid at {valid:.4e} s")
@@ -179,7 +188,30 @@ class Channel:
         if self.decisions:
             self.check_registered(self.decisions[-1])
         self.decisions.append(decision)
+        self.plates.append((code, self.plate_difference()))
         return decision
+
+    def plate_difference(self):
+        topd, tops = self.pipe.values("v(xchannel.topd)", "v(xchannel.tops)")
+        return topd - tops
+
+    def fractional_codes(self, code, flip):
+        """Fractional code of the conversion and of the test sample at its flip, in top-plate LSB.
+
+        Each is the code on the DAC plus TOPD - TOPS over the LSB, which the forced codes give as
+        the slope of TOPD - TOPS over code. The test sample's level is the mean of its readings at
+        the codes on both sides of the flip."""
+        codes = np.array([pair[0] for pair in self.plates], dtype=float)
+        differences = np.array([pair[1] for pair in self.plates])
+        if len(set(codes)) < 3 or codes.max() - codes.min() < 64:
+            raise SimulationFailed("too few forced codes to give the top-plate LSB")
+        lsb = -np.polyfit(codes, differences, 1)[0]
+        if not 10e-6 < lsb < 200e-6:
+            raise SimulationFailed(f"the forced codes give a top-plate LSB of {lsb:.3e} V")
+        around = [value / lsb + level for level, value in self.plates if level in (flip, flip + 1)]
+        if not around:
+            raise SimulationFailed(f"no forced decision at code {flip} or {flip + 1}")
+        return code + self.residue / lsb, float(np.mean(around)), lsb
 
     def check_registered(self, expected):
         registered = self.level(self.pipe.values("v(tested)")[0], "tested")
@@ -224,10 +256,19 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     point = trim.point(threshold)
+    flip = int(round(threshold - 0.5))
+    conversion, search, lsb = channel.fractional_codes(code, flip)
     print(f"conversion_code = {code}")
     print(f"search_trim_point_lsb = {point:g}")
     print(f"search_decisions = {len(channel.decisions)}")
     print(f"search_error_lsb = {point - code:g}")
+
+    # FRACTIONAL CODES
+    # The conversion's code plus its residue, against the test sample's level at the flip.
+    print(f"conversion_fractional_code = {conversion:.3f}")
+    print(f"search_fractional_code = {search:.3f}")
+    print(f"search_fractional_error_lsb = {search - conversion:.3f}")
+    print(f"top_plate_lsb_uv = {1e6 * lsb:.3f}")
     print(f"simulated_us = {1e6 * edge(channel.end + FIRST_FORCED_EDGES + len(channel.decisions)):.1f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     return 0

@@ -184,3 +184,53 @@ def test_coefficient_file_holds_the_fitted_trim(tmp_path):
     record = json.loads((tmp_path / "trim.json").read_text())
     assert record["gain_c"] == pytest.approx(70.0 / 1100.0)
     assert record["gain_c"] * 5200.0 + record["offset_c"] == pytest.approx(30.0)
+
+
+# FRACTIONAL CODES OF THE TRIM BENCH
+def bisected_plates(level, lsb, drift=0.0):
+    """TOPD - TOPS at the forced codes of a noise-free bisection on a sample at a known level."""
+    plates, below, above = [], -1, 1024
+    while above - below > 1:
+        code = (below + above) // 2
+        plates.append((code, (level + drift * len(plates) - code) * lsb))
+        if code < level:
+            below = code
+        else:
+            above = code
+    return plates, below
+
+
+def test_fractional_codes_of_known_levels():
+    from dartherm import trim_bench
+
+    channel = trim_bench.Channel(None, 1.2)
+    channel.plates, flip = bisected_plates(612.37, 90e-6)
+    channel.residue = (612.80 - 612) * 90e-6
+    conversion, search, lsb = channel.fractional_codes(612, flip)
+    assert flip == 612
+    assert lsb == pytest.approx(90e-6, rel=1e-9)
+    assert conversion == pytest.approx(612.80, abs=1e-9)
+    assert search == pytest.approx(612.37, abs=1e-9)
+
+    # a sample that falls by 0.05 LSB a decision reads at the mean of its two readings beside the flip
+    channel.plates, flip = bisected_plates(300.5, 90e-6, drift=0.05)
+    readings = [code + value / 90e-6 for code, value in channel.plates if code in (flip, flip + 1)]
+    _, search, _ = channel.fractional_codes(300, flip)
+    assert search == pytest.approx(np.mean(readings), abs=1e-3)
+    assert search > 300.5
+
+
+def test_fractional_codes_without_readings_fail():
+    from dartherm import trim_bench
+
+    channel = trim_bench.Channel(None, 1.2)
+    channel.residue = 0.0
+    channel.plates = [(511, 1e-3), (255, 2e-3)]
+    with pytest.raises(trim_bench.SimulationFailed):
+        channel.fractional_codes(300, 300)
+    channel.plates, flip = bisected_plates(612.37, 90e-6)
+    with pytest.raises(trim_bench.SimulationFailed):
+        channel.fractional_codes(612, flip + 5)
+    channel.plates = [(code, value * 1e3) for code, value in channel.plates]
+    with pytest.raises(trim_bench.SimulationFailed):
+        channel.fractional_codes(612, flip)

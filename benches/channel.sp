@@ -3,7 +3,10 @@
 .include $ROOT/cells/dt_channel.spice
 
 * SUPPLIES AND REFERENCE
-VDD vdd_source 0 {vdd}
+* VDD ramps up over the first 200 ns, before reset is released, so the run starts from an operating
+* point with every node at zero. At full supply the operating point has every logic output low and no
+* unit feeding the follower, which the solver cannot find at tt and -40 C.
+VDD vdd_source 0 pwl(0 0 200n {vdd})
 RDD vdd_source vdd 1
 VREFSRC vref_source 0 {vref}
 RREF vref_source vref 50

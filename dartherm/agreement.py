@@ -7,11 +7,8 @@ from pathlib import Path
 from dartherm import blocks, model
 
 CHANNEL = blocks.ROOT / "benches" / "channel.sp"
-SUPPLY = "VDD vdd_source 0 {vdd}"
-
-# The supply ramps up over the first 200 ns, before reset is released, and the settle count gives the
-# bias 20 us to start. At a full-supply operating point every logic output is low, so no unit feeds
-# the follower, and at tt and -40 C the transient cannot solve that state.
+# The channel deck ramps the supply over the first 200 ns, before reset is released, and the settle
+# count gives the bias 20 us to start.
 RAMP = "VDD vdd_source 0 pwl(0 0 200n {vdd})"
 POINTER = 0
 
@@ -29,11 +26,11 @@ def rooted(text):
 
 
 def channel_deck(header, netlist):
-    """The channel deck from a supply ramp, with the run's models and cells as signoff would give them."""
+    """The channel deck, which starts from a supply ramp, with the run's models and cells as signoff would give them."""
     text = CHANNEL.read_text()
-    if text.count(SUPPLY) != 1:
-        raise blocks.SimulationError(f"{CHANNEL.name}: no single supply line '{SUPPLY}'")
-    lines = rooted(text.replace(SUPPLY, RAMP)).splitlines()
+    if text.count(RAMP) != 1:
+        raise blocks.SimulationError(f"{CHANNEL.name}: no single supply ramp '{RAMP}'")
+    lines = rooted(text).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
@@ -69,12 +66,19 @@ def main():
 
     code = int(model.convert(part, temperature, supply, POINTER)[0])
     level = model.threshold(part, temperature, supply, POINTER)
+    fractional = model.fractional_code(part, temperature, supply, POINTER)
     step = model.follower_step(part, temperature, supply, POINTER)
     print(f"transistor_code = {int(measured['code'])}")
     print(f"model_code = {code}")
     print(f"model_error_lsb = {int(measured['code']) - code}")
+
+    # FRACTIONAL CODES
+    # Both sides without the comparator offset, so the difference holds the step, the array and the droop.
     print(f"transistor_fractional_code = {measured['fractional_code']:.3f}")
+    print(f"model_fractional_code = {fractional:.3f}")
+    print(f"model_fractional_error_lsb = {measured['fractional_code'] - fractional:.3f}")
     print(f"model_threshold = {level:.3f}")
+    print(f"model_offset_lsb = {fractional - level:.3f}")
     print(f"transistor_step_mv = {measured['step_mv']:.4f}")
     print(f"model_step_mv = {1e3 * step:.4f}")
     print(f"model_droop_uv = {1e6 * model.hold_droop(part, temperature)[-1]:.3f}")

@@ -15,8 +15,14 @@ DECKS = ROOT / "benches" / "model"
 SUPPLY_KEYS = {1.32: 0, 1.2: 1, 1.08: 2}
 COMPARATOR_TEMPERATURES = (-40.0, 60.0, 125.0)
 LEAKAGE_TEMPERATURES = (-40.0, 0.0, 30.0, 60.0, 100.0, 125.0)
+SETTLING_TEMPERATURES = (-40.0, 125.0)
+SETTLED_TIME = 20e-6
 LATCH_WINDOW_VOLTS = 0.35
 LATCH_SEARCH_SPAN = 0.04
+LATCH_SEARCH_STEPS = 10
+LATCH_SUPPLY_WINDOW = 0.00125
+LATCH_SUPPLIES = (1.2, 1.08, 1.32)
+LATCH_SUPPLY_TEMPERATURES = (-40.0, 125.0)
 
 
 class SimulationError(RuntimeError):
@@ -168,6 +174,41 @@ def sensor(folder, header, netlist):
     return temperatures, step, (currents, alone), noise, bias
 
 
+# SETTLING
+
+def settling(folder, header, netlist):
+    """Step at each decision less the settled step, by temperature and bit, at 1.2 V.
+
+    The plates are released in the I state, the 8I state follows a cycle later, and VS is read at
+    each decision and again 20 us on, where it has settled."""
+    times = [model.HOLD_TIMES[bit] for bit in range(model.BITS)]
+    lines = []
+    for point in SETTLING_TEMPERATURES:
+        tag = tag_of(point)
+        lines += [f"option temp = {point:g}", f"tran 2n {SETTLED_TIME:.4g} 0 50n",
+                  "let level = -1", f"meas tran level find v(vs) at={SETTLED_TIME:.4g}",
+                  f'echo "vs_settled_{tag} = $&level"']
+        for bit, time in enumerate(times):
+            lines += ["let level = -1", f"meas tran level find v(vs) at={time:.4g}",
+                      f'echo "vs_decision_{tag}_{bit} = $&level"']
+    log = run_deck("settling.sp", folder, {"HEADER": header, "NETLIST": netlist, "POINTS": "\n".join(lines) + "\n"})
+
+    # The level that VS settles to is read in the same run, because two operating points of
+    # different decks can differ by tens of uV within the solver's tolerance.
+    drift = []
+    for point in SETTLING_TEMPERATURES:
+        tag = tag_of(point)
+        names = [f"vs_settled_{tag}"] + [f"vs_decision_{tag}_{bit}" for bit in range(model.BITS)]
+        values = read_values(log, names)
+        if min(values.values()) <= 0:
+            raise SimulationError(f"settling: VS not found at {point:g} C")
+        drift.append([values[f"vs_settled_{tag}"] - values[f"vs_decision_{tag}_{bit}"] for bit in range(model.BITS)])
+    drift = np.array(drift)
+    if np.any(np.abs(drift) > 2e-3):
+        raise SimulationError("settling: VS at a decision is more than 2 mV from its settled level")
+    return drift
+
+
 # ARRAY
 
 def array(folder, header, netlist, temperatures, step, bias):
@@ -243,7 +284,8 @@ def comparator(folder, header, netlist, temperatures, step, alpha):
                                         "POINTS": "\n".join(lines) + "\n"})
     offsets = {supply: [] for supply in SUPPLY_KEYS}
     gains = {supply: [] for supply in SUPPLY_KEYS}
-    commons, noises = [], []
+    commons = {supply: [] for supply in SUPPLY_KEYS}
+    noises = []
     for point in COMPARATOR_TEMPERATURES:
         tag = tag_of(point)
         rows = read_table(folder / f"preamp_{tag}.txt", ["output", "common"])
@@ -256,87 +298,147 @@ def comparator(folder, header, netlist, temperatures, step, alpha):
                 raise SimulationError(f"comparator: preamp gain {gain:.2f} at {point:g} C, {supply} V")
             gains[supply].append(gain)
             offsets[supply].append(-(high[1] + low[1]) / 2 / gain)
-            if supply == 1.2:
-                commons.append((high[2] + low[2]) / 2)
+            commons[supply].append((high[2] + low[2]) / 2)
         spectrum = read_table(folder / f"preamp_noise_{tag}.txt", ["onoise_spectrum", "inoise_spectrum"])
         frequency = spectrum[:, 0]
         low_gain = spectrum[0, 1] / spectrum[0, 2]
         noises.append(integrate(frequency, spectrum[:, 1] ** 2) / low_gain ** 2)
     return ({supply: np.array(values) for supply, values in offsets.items()},
             {supply: np.array(values) for supply, values in gains.items()},
-            np.array(noises), np.array(commons))
+            np.array(noises), {supply: np.array(values) for supply, values in commons.items()})
 
 
 def latch_devices(netlist):
-    """Instance name and drain net of the latch's input device on INP, read from the netlist."""
+    """Instance names of every device of dt_latch's input on INP, and the net of their drains.
+
+    The extracted latch holds one device a finger, some with drain and source swapped, so each
+    device between TAIL and one other net with its gate on INP counts."""
     text = Path(netlist).read_text()
     body = re.search(r"^\.subckt dt_latch (.*?)^\.ends", text, flags=re.M | re.S | re.I)
     if body is None:
         raise SimulationError("no dt_latch in the netlist")
+    devices, drains = [], set()
     for line in body.group(1).splitlines():
         words = line.split()
         if len(words) > 5 and words[0].lower().startswith("x") and words[5] == "sg13_lv_pmos":
-            drain, gate, source = words[1], words[2], words[3]
-            if gate.lower() == "inp" and source.lower() == "tail":
-                return words[0].lower(), drain.lower()
-    raise SimulationError("no input device of dt_latch on INP with its source on the tail")
+            ends = {words[1].lower(), words[3].lower()}
+            if words[2].lower() == "inp" and "tail" in ends and len(ends) == 2:
+                devices.append(words[0].lower())
+                drains |= ends - {"tail"}
+    if not devices:
+        raise SimulationError("no input device of dt_latch on INP with its source on the tail")
+    if len(drains) != 1:
+        raise SimulationError(f"the input devices of dt_latch on INP drain into {sorted(drains)}")
+    return devices, drains.pop()
+
+
+def latch_search(low, high, steps):
+    """Control lines that bisect the latch's threshold between two inputs."""
+    return [f"set low = {low:.6e}",
+            f"set high = {high:.6e}",
+            f"repeat {steps}",
+            "  let middle = ($low + $high) / 2",
+            "  alter vdiff dc = $&middle",
+            "  tran 0.1n 20n",
+            "  let level = -1e9",
+            "  meas tran level find v(dec) at=19n",
+            "  if level < -1e8",
+            '    echo "error: the latch transient stopped early"',
+            "    quit 1",
+            "  end",
+            "  if level > 0.5 * $supply",
+            "    set high = \"$&middle\"",
+            "  else",
+            "    set low = \"$&middle\"",
+            "  end",
+            "end",
+            "let offset = ($low + $high) / 2"]
 
 
 def latch(folder, header, netlist, commons):
-    device, drain = latch_devices(netlist)
-    probe = f"@n.xlatch.{device}.nsg13_lv_pmos"
+    """Latch offset by supply and integration-phase noise at 1.2 V, over comparator temperatures.
+
+    The offset at 1.2 V is bisected from -40 to +40 mV in ten decisions. At 1.08 and 1.32 V the
+    search starts from it, within LATCH_SUPPLY_WINDOW, and reaches the same step of 78 uV, at the
+    temperature ends only."""
+    devices, drain = latch_devices(netlist)
+    probes = [f"@n.xlatch.{device}.nsg13_lv_pmos" for device in devices]
+    saved = " ".join(f"{probe}[gm] {probe}[ids]" for probe in probes)
     lines = []
-    for point, common in zip(COMPARATOR_TEMPERATURES, commons):
-        tag = tag_of(point)
-        lines += [f"option temp = {point:g}",
-                  f"alter vcm dc = {common:.6f}",
-                  f"set low = -{LATCH_SEARCH_SPAN}",
-                  f"set high = {LATCH_SEARCH_SPAN}",
-                  f"save v(dec) v(clk) v(xlatch.{drain}) {probe}[gm] {probe}[ids]",
-                  "repeat 10",
-                  "  let middle = ($low + $high) / 2",
-                  "  alter vdiff dc = $&middle",
-                  "  tran 0.1n 20n",
-                  "  let level = -1e9",
-                  "  meas tran level find v(dec) at=19n",
-                  "  if level < -1e8",
-                  '    echo "error: the latch transient stopped early"',
-                  "    quit 1",
-                  "  end",
-                  "  if level > 0.6",
-                  "    set high = \"$&middle\"",
-                  "  else",
-                  "    set low = \"$&middle\"",
-                  "  end",
-                  "end",
-                  "let offset = ($low + $high) / 2",
-                  f'echo "latch_offset_{tag} = $&offset"',
-                  "let edge = -1",
-                  "let window = -1",
-                  "meas tran edge when v(clk)=0.6 rise=1",
-                  f"meas tran window when v(xlatch.{drain})={LATCH_WINDOW_VOLTS} rise=1 from=10n",
-                  "if edge < 0 | window < edge",
-                  '  echo "error: no integration window in the latch transient"',
-                  "  quit 1",
-                  "end",
-                  f"meas tran area integ {probe}[gm] from=$&edge to=$&window",
-                  f"meas tran charge integ {probe}[ids] from=$&edge to=$&window",
-                  f'echo "latch_area_{tag} = $&area"',
-                  f'echo "latch_charge_{tag} = $&charge"']
-    log = run_deck("latch.sp", folder, {"HEADER": header, "NETLIST": netlist, "POINTS": "\n".join(lines) + "\n"})
-    offsets, noises = [], []
     for point in COMPARATOR_TEMPERATURES:
         tag = tag_of(point)
-        values = read_values(log, [f"latch_offset_{tag}", f"latch_area_{tag}", f"latch_charge_{tag}"])
-        offset = values[f"latch_offset_{tag}"]
-        if abs(offset) > 0.99 * LATCH_SEARCH_SPAN:
+        index = COMPARATOR_TEMPERATURES.index(point)
+        lines += [f"option temp = {point:g}",
+                  f"save v(dec) v(clk) v(xlatch.{drain}) {saved}"]
+        for supply in LATCH_SUPPLIES:
+            label = supply_tag(supply)
+            lines += [f"alter vdd dc = {supply}", f"set supply = {supply}",
+                      f"alter vcm dc = {commons[supply][index]:.6f}"]
+            if supply == 1.2:
+                lines += latch_search(-LATCH_SEARCH_SPAN, LATCH_SEARCH_SPAN, LATCH_SEARCH_STEPS)
+                lines += ['set centre = "$&offset"', f'echo "latch_offset_{tag}_{label} = $&offset"']
+                lines += integration_window(drain, probes, tag)
+            elif point in LATCH_SUPPLY_TEMPERATURES:
+                steps = LATCH_SEARCH_STEPS - int(round(math.log2(LATCH_SEARCH_SPAN / LATCH_SUPPLY_WINDOW)))
+                lines += [f"let low = $centre - {LATCH_SUPPLY_WINDOW}", f"let high = $centre + {LATCH_SUPPLY_WINDOW}",
+                          'set low = "$&low"', 'set high = "$&high"']
+                lines += latch_search(0, 0, steps)[2:]
+                lines += [f'echo "latch_offset_{tag}_{label} = $&offset"']
+    log = run_deck("latch.sp", folder, {"HEADER": header, "NETLIST": netlist, "POINTS": "\n".join(lines) + "\n"})
+
+    offsets = {supply: [] for supply in LATCH_SUPPLIES}
+    shifts = {supply: [] for supply in LATCH_SUPPLIES if supply != 1.2}
+    noises = []
+    for point in COMPARATOR_TEMPERATURES:
+        tag = tag_of(point)
+        names = [f"latch_offset_{tag}_{supply_tag(1.2)}"]
+        if point in LATCH_SUPPLY_TEMPERATURES:
+            names += [f"latch_offset_{tag}_{supply_tag(supply)}" for supply in shifts]
+        names += [f"latch_area_{tag}_{index}" for index in range(len(devices))]
+        names += [f"latch_charge_{tag}_{index}" for index in range(len(devices))]
+        values = read_values(log, names)
+        centre = values[f"latch_offset_{tag}_{supply_tag(1.2)}"]
+        if abs(centre) > 0.99 * LATCH_SEARCH_SPAN:
             raise SimulationError(f"latch: offset at the edge of the search at {point:g} C")
-        area, charge = values[f"latch_area_{tag}"], abs(values[f"latch_charge_{tag}"])
+        offsets[1.2].append(centre)
+        for supply in shifts if point in LATCH_SUPPLY_TEMPERATURES else ():
+            shift = values[f"latch_offset_{tag}_{supply_tag(supply)}"] - centre
+            if abs(shift) > LATCH_SUPPLY_WINDOW - LATCH_SEARCH_SPAN / 2 ** (LATCH_SEARCH_STEPS - 1):
+                raise SimulationError(f"latch: offset at {supply} V at the edge of its window at {point:g} C")
+            shifts[supply].append(shift)
+        # Devices drawn with drain and source swapped report gm and current with the other sign.
+        area = sum(abs(values[f"latch_area_{tag}_{index}"]) for index in range(len(devices)))
+        charge = sum(abs(values[f"latch_charge_{tag}_{index}"]) for index in range(len(devices)))
         if area <= 0 or charge <= 0:
             raise SimulationError(f"latch: no integration at {point:g} C")
         noises.append(latch_noise(point, area, charge))
-        offsets.append(offset)
-    return np.array(offsets), np.array(noises)
+
+    # The shift with supply is searched at the temperature ends and taken as linear in between.
+    for supply, values in shifts.items():
+        offsets[supply] = offsets[1.2] + np.interp(COMPARATOR_TEMPERATURES, LATCH_SUPPLY_TEMPERATURES, values)
+    return {supply: np.array(values) for supply, values in offsets.items()}, np.array(noises)
+
+
+def integration_window(drain, probes, tag):
+    """Control lines that integrate gm and current of every input device over the last decision."""
+    lines = ["let edge = -1",
+             "let window = -1",
+             "meas tran edge when v(clk)=0.6 rise=1",
+             f"meas tran window when v(xlatch.{drain})={LATCH_WINDOW_VOLTS} rise=1 from=10n",
+             "if edge < 0 | window < edge",
+             '  echo "error: no integration window in the latch transient"',
+             "  quit 1",
+             "end"]
+    for index, probe in enumerate(probes):
+        lines += [f"meas tran area integ {probe}[gm] from=$&edge to=$&window",
+                  f"meas tran charge integ {probe}[ids] from=$&edge to=$&window",
+                  f'echo "latch_area_{tag}_{index} = $&area"',
+                  f'echo "latch_charge_{tag}_{index} = $&charge"']
+    return lines
+
+
+def supply_tag(supply):
+    return f"{supply:.2f}".replace(".", "v")
 
 
 def latch_noise(temperature, area, charge):
@@ -357,6 +459,7 @@ def simulate():
     """Every block run of one part at one corner, as a model.Part."""
     folder, header, netlist = environment()
     temperatures, step, currents, noise, bias = sensor(folder, header, netlist)
+    drift = settling(folder, header, netlist)
     plates = array(folder, header, netlist, temperatures, step, bias)
     offsets, gains, preamp_noise, commons = comparator(folder, header, netlist, temperatures, step,
                                                        plates["alpha_sample"])
@@ -367,6 +470,7 @@ def simulate():
         plate_topd=plates["plate_topd"], plate_tops=plates["plate_tops"],
         leakage_topd=plates["leakage_topd"], leakage_tops=plates["leakage_tops"],
         follower_sample=noise[0], follower_decision=noise[1],
+        settling_temperatures=np.array(SETTLING_TEMPERATURES), settling=drift,
         comparator_temperatures=np.array(COMPARATOR_TEMPERATURES),
         preamp_offset=offsets, preamp_gain=gains, preamp_noise=preamp_noise,
         latch_offset=latch_offsets, latch_noise=latch_noises)

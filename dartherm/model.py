@@ -46,11 +46,13 @@ class Part:
     leakage_tops: np.ndarray        # A out of TOPS
     follower_sample: np.ndarray     # V^2 at VS, unit alone, frozen at release, over temperatures
     follower_decision: np.ndarray   # V^2 at VS, eight units, at each decision
+    settling_temperatures: np.ndarray
+    settling: np.ndarray            # V, step at each decision less the settled step, by temperature and bit, 1.2 V
     comparator_temperatures: np.ndarray
     preamp_offset: dict             # V by supply over comparator temperatures
     preamp_gain: dict               # by supply over comparator temperatures
     preamp_noise: np.ndarray        # V^2 input-referred, 1.2 V, over comparator temperatures
-    latch_offset: np.ndarray        # V at the latch input, 1.2 V
+    latch_offset: dict              # V at the latch input by supply over comparator temperatures
     latch_noise: np.ndarray         # V^2 at the latch input
 
 
@@ -95,6 +97,16 @@ def follower_step(part, temperature, supply, pointer):
     return base + slope * np.log(unit_ratio(part, temperature, pointer) / unit_ratio(part, temperature, 0))
 
 
+def settling(part, temperature):
+    """Step at each decision less the settled step, linear between the temperature ends."""
+    return np.array([np.interp(temperature, part.settling_temperatures, part.settling[:, bit]) for bit in range(BITS)])
+
+
+def decision_step(part, temperature, supply, pointer):
+    """Follower step at each decision: the settled step and what VS still moves after the release."""
+    return follower_step(part, temperature, supply, pointer) + settling(part, temperature)
+
+
 # ARRAY
 
 def attenuation(part, temperature):
@@ -127,7 +139,7 @@ def comparator_offset(part, temperature, supply):
     """TOPD - TOPS at which the decision flips: preamp offset plus latch offset over the preamp gain."""
     points = part.comparator_temperatures
     preamp = part.preamp_offset[supply]
-    latch = part.latch_offset / part.preamp_gain[supply]
+    latch = part.latch_offset[supply] / part.preamp_gain[supply]
     return interpolate(points, preamp + latch, temperature)
 
 
@@ -193,7 +205,7 @@ def decision_noise(part, temperature, supply):
 
 def convert(part, temperature, supply, pointer, random=None, count=1):
     """Codes of count conversions, MSB first, each bit kept while TOPD - TOPS is above the offset."""
-    signal = attenuation(part, temperature) * follower_step(part, temperature, supply, pointer)
+    signal = attenuation(part, temperature) * decision_step(part, temperature, supply, pointer)
     threshold = comparator_offset(part, temperature, supply)
     droop = hold_droop(part, temperature)
     frozen = np.zeros(count)
@@ -205,7 +217,7 @@ def convert(part, temperature, supply, pointer, random=None, count=1):
     codes = np.zeros(count, dtype=int)
     for bit in range(BITS):
         trial = codes | (1 << (BITS - 1 - bit))
-        difference = signal + frozen + droop[bit] + decisions[:, bit] - levels[trial]
+        difference = signal[bit] + frozen + droop[bit] + decisions[:, bit] - levels[trial]
         codes = np.where(difference > threshold, trial, codes)
     return codes
 
@@ -231,9 +243,17 @@ def average_lsb(part, temperature=27.0):
 
 def threshold(part, temperature, supply, pointer):
     """Code at which the decision of the last bit flips without noise, as a real number."""
-    signal = attenuation(part, temperature) * follower_step(part, temperature, supply, pointer)
+    signal = attenuation(part, temperature) * decision_step(part, temperature, supply, pointer)[-1]
     level = signal + hold_droop(part, temperature)[-1] - comparator_offset(part, temperature, supply)
     return code_of_level(part, level, temperature)
+
+
+def fractional_code(part, temperature, supply, pointer):
+    """Code of the top plates' difference at the last decision, without the comparator offset.
+
+    This is what a conversion on transistors reads as its code plus the residue over the LSB."""
+    offset = comparator_offset(part, temperature, supply) / average_lsb(part, temperature)
+    return threshold(part, temperature, supply, pointer) + offset
 
 
 def reading(part, temperature, supply, random=None):
@@ -246,7 +266,7 @@ def reading(part, temperature, supply, random=None):
 def search_oracle(part, temperature, random):
     """Decisions of the test mode at a forced code, each on a fresh sample, as the trim search sees them."""
     supply = transfer.TRIM_SUPPLY
-    signals = [attenuation(part, temperature) * follower_step(part, temperature, supply, pointer)
+    signals = [attenuation(part, temperature) * decision_step(part, temperature, supply, pointer)[-1]
                for pointer in range(UNITS)]
     levels = bit_levels(part, np.arange(1 << BITS), temperature)
     droop = hold_droop(part, temperature)[-1]
@@ -326,7 +346,7 @@ def systematic_terms(part, curvature=transfer.CURVATURE):
                 for supply in ROW_SUPPLIES for point in ROW_TEMPERATURES}
 
     def follower(point, supply):
-        return sum(attenuation(part, point) * follower_step(part, point, supply, pointer)
+        return sum(attenuation(part, point) * decision_step(part, point, supply, pointer)[-1]
                    / average_lsb(part, point) - 0.5 for pointer in range(UNITS))
 
     def with_offset(point, supply):

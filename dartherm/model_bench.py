@@ -32,6 +32,10 @@ def report(part, random, folder):
     print(f"dac_step_max_lsb = {steps.max():.4f}")
     for supply in (1.08, 1.2, 1.32):
         print(f"preamp_gain_125c_{transfer.label(125.0, supply)[4:]} = {part.preamp_gain[supply][-1]:.3f}")
+    for point in part.settling_temperatures:
+        drift = model.settling(part, point) * model.attenuation(part, point) / model.average_lsb(part, point)
+        print(f"settling_msb_{transfer.label(point, 1.2)[:-5]}c_lsb = {drift[0]:.4f}")
+        print(f"settling_last_bit_{transfer.label(point, 1.2)[:-5]}c_lsb = {drift[-1]:.4f}")
     systematic = model.systematic_terms(part)
     for name, values in systematic.items():
         for (point, supply), value in values.items():

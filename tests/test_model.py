@@ -22,10 +22,13 @@ def synthetic_part(errors=None, noise=0.0, alpha=0.9, offset=0.0, frozen=0.0):
         unit_currents_alone=currents,
         weights=lsb * 2.0 ** np.arange(model.BITS), array_scale=np.ones(3), alpha_sample=np.full(3, alpha),
         plate_topd=3.5e-12, plate_tops=3.5e-12, leakage_topd=zeros, leakage_tops=zeros,
-        follower_sample=zeros + (frozen / alpha) ** 2, follower_decision=zeros, comparator_temperatures=COMPARATOR,
+        follower_sample=zeros + (frozen / alpha) ** 2, follower_decision=zeros,
+        settling_temperatures=np.array([-40.0, 125.0]), settling=np.zeros((2, model.BITS)),
+        comparator_temperatures=COMPARATOR,
         preamp_offset={supply: flat + offset for supply in (1.08, 1.2, 1.32)},
         preamp_gain={supply: flat + 6.0 for supply in (1.08, 1.2, 1.32)},
-        preamp_noise=flat + noise ** 2, latch_offset=flat, latch_noise=flat)
+        preamp_noise=flat + noise ** 2, latch_offset={supply: flat.copy() for supply in (1.08, 1.2, 1.32)},
+        latch_noise=flat)
 
 
 def test_dem_residual_matches_closed_form():
@@ -68,6 +71,43 @@ def test_offset_drift_is_not_trimmed():
     expected = -gain * model.UNITS * 1e-4 / lsb
     assert terms[(125.0, 1.32)] == pytest.approx(expected, rel=0.02)
     assert terms[(125.0, 1.08)] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_latch_offset_is_taken_at_each_supply():
+    part = synthetic_part()
+    part.latch_offset[1.08] = np.array([6e-4, 6e-4, 6e-4])
+    part.latch_offset[1.32] = np.array([-3e-4, -3e-4, -3e-4])
+    assert model.comparator_offset(part, 60.0, 1.08) == pytest.approx(1e-4, rel=1e-9)
+    assert model.comparator_offset(part, 60.0, 1.32) == pytest.approx(-0.5e-4, rel=1e-9)
+    assert model.comparator_offset(part, 60.0, 1.2) == pytest.approx(0.0, abs=1e-15)
+    shift = model.threshold(part, 60.0, 1.2, 0) - model.threshold(part, 60.0, 1.08, 0)
+    assert shift == pytest.approx(1e-4 / model.average_lsb(part, 60.0), rel=1e-6)
+
+
+def test_fractional_code_leaves_out_the_offset():
+    part = synthetic_part(offset=2e-4)
+    lsb = model.average_lsb(part, 60.0)
+    shift = model.fractional_code(part, 60.0, 1.2, 0) - model.threshold(part, 60.0, 1.2, 0)
+    assert shift == pytest.approx(2e-4 / lsb, rel=1e-6)
+    assert shift == pytest.approx(2.35, abs=0.01)
+    plain = synthetic_part()
+    assert model.fractional_code(part, 60.0, 1.2, 0) == pytest.approx(model.threshold(plain, 60.0, 1.2, 0), abs=1e-9)
+
+
+def test_settling_moves_the_last_decisions():
+    # VS still 0.2 LSB short of its level at the MSB, settled from the third bit on: the code
+    # follows the last decision, and a level just below a code boundary stays there.
+    part = synthetic_part()
+    lsb = model.average_lsb(part, 60.0)
+    late = np.zeros(model.BITS)
+    late[-1] = 0.3 * lsb / 0.9
+    part.settling = np.array([late, late])
+    plain = synthetic_part()
+    shift = model.threshold(part, 60.0, 1.2, 0) - model.threshold(plain, 60.0, 1.2, 0)
+    assert shift == pytest.approx(0.3, rel=1e-3)
+    assert model.settling(part, 60.0)[-1] == pytest.approx(late[-1], rel=1e-12)
+    part.settling = np.array([late, -late])
+    assert model.settling(part, -40.0 + 165.0 / 2)[-1] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_codes_are_floor_of_threshold():
@@ -147,3 +187,34 @@ def test_cds_weight():
     frequency = np.array([0.0, 1 / 4e-6, 1 / 2e-6, 1e9])
     weight = blocks.cds_half_weight(frequency, 2e-6)
     assert weight == pytest.approx([0.0, 2.0, 0.0, 1.0], abs=1e-12)
+
+
+EXTRACTED_LATCH = """.subckt dt_latch VDD VSS INP INN CLK DEC
+X1 tail INN xb VDD sg13_lv_pmos w=4u l=0.5u
+X5 xa INP tail VDD sg13_lv_pmos w=4u l=0.5u
+X6 tail reset VDD VDD sg13_lv_pmos w=1.5u l=1u
+X7 tail INP xa VDD sg13_lv_pmos w=4u l=0.5u
+X12 oa ob xa VDD sg13_lv_pmos w=4u l=0.5u
+X15 xa INP tail VDD sg13_lv_pmos w=4u l=0.5u
+X16 tail INP xa VDD sg13_lv_pmos w=4u l=0.5u
+X20 xa INP xa VDD sg13_lv_pmos w=4u l=0.5u
+.ends
+"""
+
+
+def test_latch_devices_counts_every_finger_either_way_round(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_LATCH)
+    devices, drain = blocks.latch_devices(netlist)
+    assert devices == ["x5", "x7", "x15", "x16"]
+    assert drain == "xa"
+
+
+def test_latch_devices_on_two_drains_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_LATCH.replace("X16 tail INP xa", "X16 tail INP xb"))
+    with pytest.raises(blocks.SimulationError):
+        blocks.latch_devices(netlist)
+    netlist.write_text(EXTRACTED_LATCH.replace(" INP ", " INQ "))
+    with pytest.raises(blocks.SimulationError):
+        blocks.latch_devices(netlist)

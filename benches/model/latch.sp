@@ -12,15 +12,18 @@ EP sp cm diff 0 0.5
 EN sn cm diff 0 -0.5
 RSP sp inp 1k
 RSN sn inn 1k
+* The clock swings to VDD at every supply of the search.
+VCLK clk_unit 0 pwl(0 1 2n 1 3n 0 10n 0 11n 1)
+BCLK clk_source 0 v = v(clk_unit) * v(vdd)
 RCLK clk_source clk 1k
-VCLK clk_source 0 pwl(0 1.2 2n 1.2 3n 0 10n 0 11n 1.2)
 XLATCH vdd 0 inp inn clk dec dt_latch
 
 * SEARCH AND INTEGRATION WINDOW
-* DEC is high when INP is above INN by more than the offset. Bisection from
-* -40 to +40 mV in ten decisions. The last decision also gives the charge and
-* the gm-time product of an input device from the clock edge until XA reaches
-* 0.35 V, where the cross-coupled pair takes over.
+* DEC is high when INP is above INN by more than the offset. At 1.2 V the
+* bisection runs from -40 to +40 mV in ten decisions, and its last decision
+* also gives the charge and the gm-time product of every finger of the input
+* device from the clock edge until XA reaches 0.35 V, where the cross-coupled
+* pair takes over. At 1.08 and 1.32 V the search starts from the 1.2 V offset, at -40 and 125 C.
 .control
 @POINTS@
 .endc

@@ -106,6 +106,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The model first measured the code in units of the single LSB capacitor, whose own mismatch is 0.7 %, so its trim points missed the conversions by several LSB and the errors of the 25 parts spread over several C. The model now finds the code of a level from the array's simulated levels.
 - The preamp's pair couples 2.5 to 5 % of each plate's swing onto the other through its tail. With TOPD alone read for the weights the model's code at tt and 125 C was 37 LSB below the channel's. Every ac response is now read as TOPD - TOPS. With TOPD at VCM and TOPS a step lower the gate capacitances of the pair differ, and the model read 0.4 % low at fast and 125 C (3 LSB). Both plates now sit half a step below VCM for the ac runs, the middle of the path that both travel.
 - Unit 0's current was read with its drain at the I level and the others' at the 8I level, which put the 0.16 % drain term on pointer 0 alone. A third sweep with unit 1 alone gives both levels.
+- The latch deck kept the 1.2 V offset as a vector, which belongs to the plot of the transient that made it. The next transient opened a new plot, and the search at 1.08 V stopped with `RHS "centre - 0.0025" invalid`. The offset is now kept in a shell variable.
+- Searching the latch at 1.08, 1.2 and 1.32 V at each of the three temperatures raised the CPU time of one part from 36 to 52 s at tt. The offset at 1.08 and 1.32 V is searched from the 1.2 V one within 1.25 mV, at -40 and 125 C only, and its shift is taken as linear in temperature, which brings the part back to 36 s.
+- The model read the latch's noise from one finger of the extracted input device, whose eight fingers are eight devices, some with drain and source swapped, so the latch's term came out about three times too large. Every device with its gate on INP between TAIL and XA now counts, with the sign of each device's gm and current taken off.
 
 ## Channel operating point at tt and -40 C
 
@@ -131,3 +134,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Cross-coupled pMOS of 1u made the latch's threshold follow the SR latch's state when hot (0.24 to 0.35 mV at 125 C, tt, latch alone), because regeneration became slow. They stay at 0.5u.
 - With the tail drawn as 0.5u/0.5u halves, DRC M1.b failed: the TAIL tap pad came 0.055 um from the gate's Metal1 bar on a finger only 0.5 um tall. The tail is drawn as halves of 1u/1u.
 - With the present 2u/1u tail the extracted latch's threshold still moves by -73/+163 uV with the SR latch's state at ss, 125 C; a 3u/1u tail brings it to -6/+15 uV but came after the final CI run (review item B4).
+- `benches/latch_memory.sp` decides once on each sign and then on a small input, with the channel's 250 ns of reset between. With the 2u/1u tail it read -0.49 uV at ss, 1.2 V, 125 C, far below the figures above, which came from a deck with a shorter reset (not repeated). The tail is now 3u/1u, and the bench reads -13.2 uV at slow, -40 C and 0 to -9.3 uV at the other corners and temperature ends.
+
+## Decision bench
+
+- The first deck with a series of delays read 1000 ns at tt. A `let time = ...` inside the loop replaced the transient's scale vector, so every measure after the first episode failed. The variable was renamed, and the same run read 85.4 ns.

@@ -9,7 +9,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * INPUT STEPS
 * Both polarities run in one transient, -25 mV to +60 uV at 500 ns and +25 mV to -60 uV at 1500 ns.

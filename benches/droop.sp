@@ -14,7 +14,7 @@ VDDC vddc_source 0 {vdd}
 RDDC vddc_source vddc 1
 VREFSRC vref_source 0 {vref}
 RREF vref_source vref 50
-XBIAS vdd 0 nbias ncas pbias vg vcm dt_bias
+XBIAS vdd 0 nbias ncas pbias vg vcm vdd dt_bias
 
 * SAMPLED VOLTAGE
 VVS vs_source 0 PWL(0 {vsample} 4.5u {vsample} 4.51u {vsample-gap})

@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * INPUTS
 * The top plates stand in as 3.3 pF each behind 1 kOhm. The source resistors are noiseless so that

@@ -10,7 +10,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * TOP PLATES
 * The control block sets both dc levels before each analysis.

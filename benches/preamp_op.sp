@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * INPUTS
 * The control block sets the dc level.

@@ -1,6 +1,6 @@
 * SUPPLY AND CELLS
 Vsup vdd 0 dc {vdd} ac 1
-Xbias vdd 0 nbias ncas pbias vg vcm dt_bias
+Xbias vdd 0 nbias ncas pbias vg vcm vdd dt_bias
 Xdut vdd 0 vg nbias ncas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vs dt_sensor
 
 * SELECT DRIVERS

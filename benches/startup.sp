@@ -8,7 +8,7 @@ Rsup supply vdd 10
 
 * CELLS
 * Vground takes the sensor's VSS current, which is the sum of the nine unit sinks.
-XB vdd 0 nbias ncas pbias vg vcm dt_bias
+XB vdd 0 nbias ncas pbias vg vcm vdd dt_bias
 XS vdd sensor_vss vg nbias ncas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vs dt_sensor
 Vground sensor_vss 0 0
 
@@ -41,7 +41,7 @@ Vup supply_up 0 {vdd}
 Rup supply_up vdd2 10
 .ic v(pbias2)={vdd} v(xb2.ng)=0 v(nbias2)=0 v(ncas2)=0 v(xb2.st)=0
 
-XB2 vdd2 0 nbias2 ncas2 pbias2 vg2 vcm2 dt_bias
+XB2 vdd2 0 nbias2 ncas2 pbias2 vg2 vcm2 vdd2 dt_bias
 XS2 vdd2 sensor_vss2 vg2 nbias2 ncas2 sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b vs2 dt_sensor
 Vground2 sensor_vss2 0 0
 

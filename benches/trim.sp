@@ -52,5 +52,5 @@ aout [dsl8 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 drst dd9 dd8 dd7 dd6 dd5 dd4 
 acode [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid dtested] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid tested] to_analog
 
 * CHANNEL
-Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 lclk dec dt_channel
+Xchannel vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 lclk dec vdd dt_channel
 .end

@@ -10,7 +10,7 @@ XS3 N4 G N3 VSS sg13_lv_nmos w=1.6u l=10u
 XS4 D G N4 VSS sg13_lv_nmos w=1.6u l=10u
 .ends dt_bias_stack
 
-.subckt dt_bias VDD VSS NBIAS NCAS PBIAS VG VCM
+.subckt dt_bias VDD VSS NBIAS NCAS PBIAS VG VCM EN
 
 * CORE
 * Beta multiplier in weak inversion with XM2 eight times XM1, at 4.0 uA so
@@ -75,9 +75,12 @@ XKR VSS NR NR dt_bias_stack
 * XT0 pulls ST up and XT11 pulls PBIAS down into NG. Once running, XT0 sees
 * only VDD - VNCAS and XT10 holds ST near ground. XT0 then draws 8 nA at tt
 * and up to 0.12 uA at fast and -40 C.
-XT0 ST NCAS VDD VDD sg13_lv_pmos w=0.15u l=10u $ weakest single pMOS
-XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.15u l=10u $ half a unit's W/L
-XT11 PBIAS ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
+XT0 ST NCAS VDD VDD sg13_lv_pmos w=0.3u l=20u $ W/L 0.015, weakest single pMOS with a drawable finger
+XT10 ST NBIAS VSS VSS sg13_lv_nmos w=0.3u l=20u $ half a unit's W/L
+XT11 STD ST NG VSS sg13_lv_nmos w=0.5u l=1u $ VGS = -VNG when running
+* In power-down NCAS is low, so ST sits at VDD and XT12 alone keeps XT11 from
+* pulling PBIAS into NG. On wake the branch is already on and starts the core.
+XT12 PBIAS ENI STD VSS sg13_lv_nmos w=1u l=0.5u $ switch, four times XT11's W/L so that it does not limit the start-up pull
 
 * VG
 * VG = NBIAS + VGS of XR, a copy of the follower at half its 8I density, so
@@ -115,6 +118,22 @@ XCG VSS VG cap_cmim w=26u l=26u $ 1.0 pF
 * lets ngspice drift from roundoff.
 XCV0 VSS VCM cap_cmim w=30u l=30u $ 1.4 pF each
 XCV1 VSS VCM cap_cmim w=30u l=30u
+
+* POWER-DOWN
+* EN low pulls PBIAS to VDD and NG, NBIAS, VG and NCAS to ground, so every
+* branch stops. PCG follows PBIAS through XRP, VCM falls through its divider,
+* and NR, KD and the stacks settle at ground through their own diodes. The
+* switches are 0.5 um long so that, off at VGS = 0 while running, each leaks
+* well under a per mille of the branch that it faces.
+XEN1 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, drives 5 fF
+XEP1 ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XEN2 ENI ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, drives 3 fF
+XEP2 ENI ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XOP PBIAS ENI VDD VDD sg13_lv_pmos w=1u l=0.5u $ switch, only gate charge to move
+XON NG ENB VSS VSS sg13_lv_nmos w=1u l=0.5u $ switch, copy of XOP's size
+XOB NBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u $ switch, empties 30 pF of unit gates within 1 us
+XOG VG ENB VSS VSS sg13_lv_nmos w=1u l=0.5u $ switch, empties VG within 1 us
+XOC NCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u $ switch, empties the cascode gates within 1 us
 
 .ends dt_bias
 

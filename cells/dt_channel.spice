@@ -1,7 +1,7 @@
 .subckt dt_channel VDD VSS VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LCLK DEC
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LCLK DEC EN
 
-Xbias VDD VSS NBIAS NCAS PBIAS VG VCM dt_bias
+Xbias VDD VSS NBIAS NCAS PBIAS VG VCM EN dt_bias
 Xsensor VDD VSS VG NBIAS NCAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 VS dt_sensor
 Xcdac VDD VSS VREF VS VCM RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 TOPD TOPS dt_cdac
 Xcomparator VDD VSS TOPD TOPS PBIAS LCLK DEC dt_comparator

@@ -5,7 +5,7 @@ dartherm model, preamp offset, gain and noise at the decision common mode
 
 * SUPPLY AND BIAS
 VDD vdd 0 1.2
-XBIAS vdd 0 nbias ncas pbias vg vcm dt_bias
+XBIAS vdd 0 nbias ncas pbias vg vcm vdd dt_bias
 
 * TOP PLATES
 * Both plates sit one attenuated step below VCM, and VDIFF sets TOPD - TOPS. The

@@ -24,7 +24,7 @@ VDIG vdig 0 {vdd}
 .include $ROOT/benches/channel_logic.inc
 
 .control
-save v(vdd) v(xchannel.vs) v(xchannel.topd) v(xchannel.tops) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
+save v(vdd) v(xchannel.vs) v(xchannel.topd) v(xchannel.tops) v(vref) v(rst) v(d9) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(lclk) i(vdd)
 tran 2n 31.7u
 
 * sentinels: a measure that finds no event leaves them at -1
@@ -84,6 +84,24 @@ if lsb_top < 10e-6 | lsb_top > 200e-6
   quit 1
 end
 let residue_lsb = (topd_end - tops_end) / lsb_top
+
+* VS DRIFT
+* VS from the MSB decision, the first latch clock after the MSB trial, to the residue read.
+let t_decide = -1
+let vs_decide = -1
+let vs_end = -1
+meas tran t_decide when v(lclk)=$&half rise=1 td=$&t_msb
+if t_decide < t_msb
+  echo "error: the MSB decision was not found"
+  quit 1
+end
+meas tran vs_decide find v(xchannel.vs) at=$&t_decide
+meas tran vs_end find v(xchannel.vs) at=$&t_end
+if vs_decide < 0 | vs_end < 0
+  echo "error: VS at the MSB decision or at the end was not found"
+  quit 1
+end
+let vs_drift = 1024 * (vs_end - vs_decide) / vref_pin
 let fractional = code + residue_lsb
 
 * one conversion is 21 clock cycles ending at code_valid
@@ -104,5 +122,6 @@ echo "top_plate_lsb_uv = $&lsb_top_uv"
 echo "code_error_lsb = $&error_lsb"
 echo "fractional_error_lsb = $&fractional_error"
 echo "supply_current_ua = $&current_ua"
+echo "vs_drift_lsb = $&vs_drift"
 .endc
 .end

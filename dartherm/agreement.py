@@ -45,7 +45,7 @@ def transistor_code(folder, header, netlist):
     (folder / "channel.log").write_text(log)
     if result.returncode != 0 or re.search(r"^error", log, flags=re.M | re.I):
         raise blocks.SimulationError("channel: the conversion did not complete")
-    values = blocks.read_values(log, ["code", "fractional_code", "step_mv"])
+    values = blocks.read_values(log, ["code", "fractional_code", "step_mv", "vs_drift_lsb"])
     if values["code"] != int(values["code"]):
         raise blocks.SimulationError("channel: the code is not an integer")
     return values
@@ -78,6 +78,7 @@ def main():
     print(f"transistor_step_mv = {measured['step_mv']:.4f}")
     print(f"model_step_mv = {1e3 * step:.4f}")
     print(f"model_droop_uv = {1e6 * model.hold_droop(part, temperature)[-1]:.3f}")
+    print(f"vs_drift_lsb = {measured['vs_drift_lsb']:.4f}")
     return 0
 
 

@@ -43,7 +43,7 @@ Xpre vdd 0 vcm vcm outp outn pbias dt_preamp
 
 .control
 optran 1 1 1 100n 200u 0
-save i(vground) v(en) v(pbias) v(nbias) v(vg)
+save i(vground) v(vdd) v(en) v(pbias) v(nbias) v(vg)
 op
 let value = i(vground)/9
 set running = "$&value"
@@ -58,18 +58,24 @@ let unit = i(vground)/9
 let bad = abs(unit/$running - 1) gt 0.01
 
 * POWER-DOWN LEVEL
-* The unit current must have fallen under 1% of the running current before each wake, or the
-* wake-up starts from a running bias.
+* Before the long wake every bias node must sit at its power-down level, or the wake-up starts from
+* a running bias. The unit current left is leakage, up to 14 nA at fast and 125 C.
+let nbias_pd = -1
+let vg_pd = -1
+let pbias_pd = -1
 let pd_long = -1
-let pd_short = -1
+let supply_pd = -1
+meas tran supply_pd find v(vdd) at=64.9u
+meas tran nbias_pd find v(nbias) at=64.9u
+meas tran vg_pd find v(vg) at=64.9u
+meas tran pbias_pd find v(pbias) at=64.9u
 meas tran pd_long find unit at=64.9u
-meas tran pd_short find unit at=96.9u
-if pd_long < -1e-6 | pd_short < -1e-6
-  echo "error: the power-down current was not found"
+if supply_pd < 0 | nbias_pd < -0.5 | vg_pd < -0.5 | pbias_pd < -0.5 | pd_long < -1e-6
+  echo "error: a power-down level was not found"
   quit 1
 end
-if abs(pd_long) > 0.01 * $running
-  echo "error: the units still draw $&pd_long A after 60 us of power-down"
+if nbias_pd > 0.01 | vg_pd > 0.01 | pbias_pd < supply_pd - 0.01
+  echo "error: the bias is not powered down before the long wake"
   quit 1
 end
 

@@ -9,7 +9,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * INPUT STEPS
 * Fourteen episodes of 800 ns, alternately rising and falling. Each holds 25 mV the wrong way until

@@ -6,7 +6,7 @@
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
-XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM dt_bias
+XBIAS VDD 0 NBIAS NCAS PBIAS VG VCM VDD dt_bias
 
 * PREAMP AT THE DECISION COMMON MODE
 * Only its output common mode is used, as the latch's input level. The latch's gates draw no current

@@ -4,7 +4,7 @@ dartherm model, follower output at the channel's decision times
 
 * SUPPLY AND CELLS
 VDD vdd 0 1.2
-XBIAS vdd 0 nbias ncas pbias vg vcm dt_bias
+XBIAS vdd 0 nbias ncas pbias vg vcm vdd dt_bias
 XDUT vdd 0 vg nbias ncas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vs dt_sensor
 
 * SELECT DRIVERS

@@ -115,6 +115,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: `benches/channel.sp` stops at its operating point at tt, 1.2 V, -40 C, with every node NaN, while the analog blocks alone converge.
 - Cause: at the operating point every output of the co-simulated logic is low, so no unit feeds the follower, and at -40 C the transient's operating point of that state fails. The deck had run only at 27 C and at the slow and fast corners.
 - Fix: the agreement bench converts from a supply ramp (`benches/channel_ramp.sp`), from which the solver starts at zero. `benches/channel.sp` still runs at tt and 27 C only.
+- `benches/channel.sp` now ramps VDD from 0 over the first 200 ns itself, and the agreement bench takes the deck as it is. At tt and -40 C it converts (code 469, 36.5 uA), and its log holds no transient fallback of the operating point.
 
 ## Logic and flow
 

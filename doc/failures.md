@@ -108,6 +108,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Unit 0's current was read with its drain at the I level and the others' at the 8I level, which put the 0.16 % drain term on pointer 0 alone. A third sweep with unit 1 alone gives both levels.
 - The latch deck kept the 1.2 V offset as a vector, which belongs to the plot of the transient that made it. The next transient opened a new plot, and the search at 1.08 V stopped with `RHS "centre - 0.0025" invalid`. The offset is now kept in a shell variable.
 - Searching the latch at 1.08, 1.2 and 1.32 V at each of the three temperatures raised the CPU time of one part from 36 to 52 s at tt. The offset at 1.08 and 1.32 V is searched from the 1.2 V one within 1.25 mV, at -40 and 125 C only, and its shift is taken as linear in temperature, which brings the part back to 36 s.
+- The settling deck (dt_sensor and dt_bias in the harness's load, states switched at the logic's times) reads VS within 0.12 LSB of its settled level at the MSB decision and within 0.02 LSB at the last one, at tt. In the channel with the new VG, VS still falls by 0.32 to 0.56 LSB from the MSB decision to the end of the conversion (`vs_drift_lsb` of the agreement runs at tt, slow, fast and ff, 1.08 V, 125 C), so that drift comes from outside the two blocks as the harness drives them, and the model does not carry it yet.
 - The model read the latch's noise from one finger of the extracted input device, whose eight fingers are eight devices, some with drain and source swapped, so the latch's term came out about three times too large. Every device with its gate on INP between TAIL and XA now counts, with the sign of each device's gm and current taken off.
 
 ## Channel operating point at tt and -40 C

@@ -100,12 +100,13 @@ XCF VSS VGEN cap_cmim w=82u l=82u $ 10 pF, MINUS on VGEN as on the top plates
 * VG with 2 uA from XP8, so a kick returns within about 0.1 us and goes to
 * ground, and XMR, a quarter of XMP at a quarter of its current, shifts VGEN
 * down by the same VSG that XMP adds back. XMR's current is the extra 0.5 uA
-* of XP6, so XR keeps its 2 uA.
-XMR VGEN VY VY VDD sg13_lv_pmos w=32u l=1u ng=4 $ quarter of XMP, IC 0.07, gm/ID 30
+* of XP6, so XR keeps its 2 uA. Each sits in a well of its own tied to its
+* source, because on VDD the wells coupled a supply step into VY and VGEN.
+XMR VGEN VY VY VGEN sg13_lv_pmos w=32u l=1u ng=4 $ quarter of XMP, IC 0.07, gm/ID 30
 XMY VY NG VSS VSS sg13_lv_nmos w=40u l=2u ng=4 $ quarter of XM1, 0.5 uA, IC 0.03, gm/ID 31
 XP8 P8 PC VDD VDD sg13_lv_pmos w=20.6u l=10u ng=2 $ copy of XP6 at 2 uA, IC 5.1, gm/ID 11.2
 XP8C VG PCG P8 VDD sg13_lv_pmos w=96u l=1u ng=12 $ cascode, copy of XP6C
-XMP VG VY VSS VDD sg13_lv_pmos w=128u l=1u ng=16 $ IC 0.07, gm/ID 30, 60 uS on the follower gates
+XMP VG VY VSS VG sg13_lv_pmos w=128u l=1u ng=16 $ IC 0.07, gm/ID 30, 60 uS on the follower gates
 
 * PBIAS
 * The preamp tail, whose inputs follow TOPS down at the step, kicks PBIAS. On

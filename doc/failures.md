@@ -131,3 +131,26 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Cross-coupled pMOS of 1u made the latch's threshold follow the SR latch's state when hot (0.24 to 0.35 mV at 125 C, tt, latch alone), because regeneration became slow. They stay at 0.5u.
 - With the tail drawn as 0.5u/0.5u halves, DRC M1.b failed: the TAIL tap pad came 0.055 um from the gate's Metal1 bar on a finger only 0.5 um tall. The tail is drawn as halves of 1u/1u.
 - With the present 2u/1u tail the extracted latch's threshold still moves by -73/+163 uV with the SR latch's state at ss, 125 C; a 3u/1u tail brings it to -6/+15 uV but came after the final CI run (review item B4).
+
+## Start-up devices narrower than a drawable finger
+
+- Seen: XT0 and XT10 of dt_bias were 0.15 um wide, and the kit's PCells draw broken devices for a finger under 0.3 um.
+- Fix: both are 0.3u/20u, the same W/L. bias_startup reads 7.7 to 14.7 us over the corners at -40 and 125 C, against 14.5 us at worst before.
+
+## Wake-up bench judged leakage as a running bias
+
+- Seen: the first wake-up bench failed at fast and 125 C, because it required the unit current to fall under 1% of the running current before the wake, and the sinks leak 14 nA there with NBIAS at ground.
+- Fix: the bench checks that NBIAS and VG are at ground and PBIAS at VDD before the wake.
+
+## VS moved during the conversion after the unit step
+
+- Seen: the agreement bench read VS falling by -0.32 to -0.56 LSB from the MSB decision to the end of the first conversion at every corner at -40 and 125 C. A harness deck with the logic replaced by fixed levels, the form kept as `benches/step_kick.sp`, read -44 uV at tt, and -3.6 uV with VG on an ideal source.
+- Cause: at the step VS falls within 50 ns while DUMP, which then carries I, rises over about 300 ns, so the gate charge of the follower and its dump copy pulls VG down and returns late. During the dip XR carried less current into NBIAS. At the same instant the preamp tail, whose inputs follow TOPS, kicked PBIAS by 0.14 mV, and XP3 and XP6 pushed extra charge into NBIAS and VG. VG rode on NBIAS, whose 30 pF of unit gates settle through the stacks in about 2.4 us. With the comparator fed from a separate PBIAS source the drift fell to -28 uV, and both kicks together made the rest.
+- Tried: a larger VG capacitor (40 pF, -21 uV), 40 pF across XR (-31 uV), and VG behind 0.4 to 1 MOhm with 20 pF on the follower side (-5.5 to -7.3 uV from an operating point). The resistor left VG millivolts short of its final level at the first conversion after a supply ramp, and a timed bypass of it opened too late at slow and -40 C. Holding VG and NCAS on the follower gates while the plates are released, switched from RST, left the held gates charging by 5 and 23 uV/us through leakage.
+- Fix: XMP, a pMOS follower with 2 uA from XP8, drives VG from a copy of the old VG node shifted down by XMR, so a kick returns within about 0.1 us to ground. The comparator's PBIAS is a diode of its own, fed by a stack on NBIAS, so its kick stays off the core. The harness then read -3.3 uV at tt, -4.1 uV at slow and -40 C from a supply ramp, and -2.9 and -2.0 uV at fast and at ff, 1.08 V, 125 C. The channel deck at tt then read -0.071 LSB of drift and 48.80 uA, against 46.7 uA before.
+
+## VG buffer coupled supply steps into VGEN
+
+- Seen: with the VG buffer's pMOS pair in wells on VDD, hold_supply_step read -1.23 LSB at tt, against -0.47 LSB before.
+- Cause: a 10 mV step of VDD inside the hold reached VY and VGEN through the wells of XMP and XMR, and VGEN settles through NBIAS over microseconds, so VG was still moving at the decisions.
+- Fix: XMP and XMR sit in wells tied to their own sources. The row reads -0.44 LSB.

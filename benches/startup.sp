@@ -39,7 +39,7 @@ Xpre vdd 0 vcm vcm outp outn pbias dt_preamp
 * in the zero-current state by .ic until the transient begins.
 Vup supply_up 0 {vdd}
 Rup supply_up vdd2 10
-.ic v(pbias2)={vdd} v(xb2.ng)=0 v(nbias2)=0 v(ncas2)=0 v(xb2.st)=0
+.ic v(pbias2)={vdd} v(xb2.pc)={vdd} v(xb2.ng)=0 v(nbias2)=0 v(ncas2)=0 v(xb2.st)=0
 
 XB2 vdd2 0 nbias2 ncas2 pbias2 vg2 vcm2 vdd2 dt_bias
 XS2 vdd2 sensor_vss2 vg2 nbias2 ncas2 sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b vs2 dt_sensor

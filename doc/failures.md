@@ -147,7 +147,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: the agreement bench read VS falling by -0.32 to -0.56 LSB from the MSB decision to the end of the first conversion at every corner at -40 and 125 C. A harness deck with the logic replaced by fixed levels, the form kept as `benches/step_kick.sp`, read -44 uV at tt, and -3.6 uV with VG on an ideal source.
 - Cause: at the step VS falls within 50 ns while DUMP, which then carries I, rises over about 300 ns, so the gate charge of the follower and its dump copy pulls VG down and returns late. During the dip XR carried less current into NBIAS. At the same instant the preamp tail, whose inputs follow TOPS, kicked PBIAS by 0.14 mV, and XP3 and XP6 pushed extra charge into NBIAS and VG. VG rode on NBIAS, whose 30 pF of unit gates settle through the stacks in about 2.4 us. With the comparator fed from a separate PBIAS source the drift fell to -28 uV, and both kicks together made the rest.
 - Tried: a larger VG capacitor (40 pF, -21 uV), 40 pF across XR (-31 uV), and VG behind 0.4 to 1 MOhm with 20 pF on the follower side (-5.5 to -7.3 uV from an operating point). The resistor left VG millivolts short of its final level at the first conversion after a supply ramp, and a timed bypass of it opened too late at slow and -40 C. Holding VG and NCAS on the follower gates while the plates are released, switched from RST, left the held gates charging by 5 and 23 uV/us through leakage.
-- Fix: XMP, a pMOS follower with 2 uA from XP8, drives VG from a copy of the old VG node shifted down by XMR, so a kick returns within about 0.1 us to ground. The comparator's PBIAS is a diode of its own, fed by a stack on NBIAS, so its kick stays off the core. The harness then read -3.3 uV at tt, -4.1 uV at slow and -40 C from a supply ramp, and -2.9 and -2.0 uV at fast and at ff, 1.08 V, 125 C. The channel deck at tt then read -0.071 LSB of drift and 48.80 uA, against 46.7 uA before.
+- Fix: XMP, a pMOS follower with 2 uA from XP8, drives VG from a copy of the old VG node shifted down by XMR, so a kick returns within about 0.1 us to ground. The comparator's PBIAS is a diode of its own, fed by a stack on NBIAS, so its kick stays off the core. `benches/step_kick.sp` reads -3.0 uV at tt, and the agreement bench -0.110 to +0.050 LSB over the six points, -0.110 LSB at slow and -40 C being still outside the row. The channel deck at tt reads -0.071 LSB and 48.80 uA, against 46.7 uA before.
 
 ## VG buffer coupled supply steps into VGEN
 

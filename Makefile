@@ -37,10 +37,11 @@ check: test signoff
 # LAYOUT
 layout: setup
 	$(PY) layout/comparator.py
+	$(PY) layout/dt_sensor.py
 
 layout-plots: layout
 	mkdir -p doc/plots
-	for cell in dt_preamp dt_latch; do \
+	for cell in dt_preamp dt_latch dt_sensor; do \
 	  klayout -zz -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd lyp=$(LYP) -rd out=doc/plots/$$cell.png -rd width=800 || exit 1; \
 	done
 

@@ -57,9 +57,4 @@ XU6 VDD VSS NBIAS SEL6 VS DUMP dt_sensor_unit
 XU7 VDD VSS NBIAS SEL7 VS DUMP dt_sensor_unit
 XU8 VDD VSS NBIAS SEL8 VS DUMP dt_sensor_unit
 
-* WIRES
-Cw_NBIAS NBIAS VSS 30f $ 150 um across the nine units at 0.2 fF/um
-Cw_NCAS NCAS VSS 10f $ 50 um to the two cascodes
-Cw_DUMP DUMP VSS 30f $ same route as NBIAS
-
 .ends dt_sensor

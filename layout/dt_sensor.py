@@ -10,7 +10,7 @@ FOLLOWER_W, FOLLOWER_L, FOLLOWER_NG = 1320.0, 1.0, 132
 CASCODE_W, CASCODE_NG = 660.0, 66
 FINGER_W = FOLLOWER_W / FOLLOWER_NG
 PAIR = 2                                       # fingers of one drawn follower or cascode device
-PER_ROW = 33                                   # follower and cascode devices in a row
+PER_ROW = 22                                   # follower and cascode devices in a row
 
 # GRID
 GAP = 2.5                                      # activ to activ between columns, a substrate strip in the middle

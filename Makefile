@@ -38,10 +38,11 @@ check: test signoff
 layout: setup
 	$(PY) layout/comparator.py
 	$(PY) layout/dt_sensor.py
+	$(PY) layout/dt_bias.py
 
 layout-plots: layout
 	mkdir -p doc/plots
-	for cell in dt_preamp dt_latch dt_sensor; do \
+	for cell in dt_preamp dt_latch dt_sensor dt_bias; do \
 	  klayout -zz -r layout/plot.py -rd gds=build/gds/$$cell.gds -rd lyp=$(LYP) -rd out=doc/plots/$$cell.png -rd width=800 || exit 1; \
 	done
 

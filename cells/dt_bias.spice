@@ -28,7 +28,13 @@ XM1C NGC NGC NG VSS sg13_lv_nmos w=1.8u l=10u $ cascode gate, IC 15, puts XM2's 
 XM1 NG NG VSS VSS sg13_lv_nmos w=160u l=2u ng=16 $ IC 0.03, gm/ID 31
 XM2 M2D NG NDEG VSS sg13_lv_nmos w=1280u l=2u ng=128 $ IC 0.007, gm/ID 32
 XM2C PC NGC M2D VSS sg13_lv_nmos w=16u l=10u ng=2 $ cascode, IC 1.6, gm/ID 14
-XR1 NDEG VSS VSS rppd w=2u l=82.3u $ 11.3 kOhm sets 4.0 uA at tt
+* XR1 is five segments of the VCM string's width, which together equal a 2u/82.3u bar within
+* 0.02 % at every resistor corner from -40 to 125 C. The layout interleaves them with the string.
+XR1A NDEG VSS VSS rppd w=0.5u l=104.78u $ 11.3 kOhm together, sets 4.0 uA at tt
+XR1B NDEG VSS VSS rppd w=0.5u l=104.78u
+XR1C NDEG VSS VSS rppd w=0.5u l=104.78u
+XR1D NDEG VSS VSS rppd w=0.5u l=104.78u
+XR1E NDEG VSS VSS rppd w=0.5u l=104.78u
 
 * CASCODE GATE
 * The pMOS cascodes take their gate from PC through XRP, with XCP to VDD,

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-from common import Drawing, Mos, metal1_box, pcell, well_tap
+from common import Drawing, Mos, pcell, well_tap
 
 TRACK = 0.7
 GAP = 0.8                                      # activ to activ in a row
 TRUNK_PITCH = 0.8
 PORTS = ("VDD", "VSS", "NBIAS", "NCAS", "PBIAS", "VG", "VCM", "EN")
-XR1_L = 104.78                                # five in parallel are the 2u/82.3u resistor at every temperature
+XR1_L = 104.78                                 # five in parallel equal the 2u/82.3u bar of the schematic before
 
 
 class Part:
@@ -58,7 +58,7 @@ class Block:
         self.track_y = {}
         self.channel = 0
         self.previous_gates = []
-        self.devices = []
+        self.gate_stubs = []
 
     def row(self, kind, parts):
         d = self.d
@@ -90,8 +90,6 @@ class Block:
             x += part.width + GAP
         if kind == "pmos":
             d.rect("nwell", self.left - 0.31, y - 0.31, x - GAP + 0.31, y + height + 0.31)
-        self.devices.append(placed)
-        top = y + height + 0.52
         self.gate_stubs = []
         for part, mos in placed:
             middle = mos.gate("top")
@@ -100,9 +98,8 @@ class Block:
         for net, _, _ in self.gate_stubs:
             if net not in self.previous_gates:
                 self.previous_gates.append(net)
-        self.y = top + 0.3
+        self.y = y + height + 0.82
         self.channel += 1
-        return x - GAP
 
     def _use(self, group, net, x):
         self.pending.setdefault((self.channel, group, net), []).append(x)
@@ -122,11 +119,8 @@ class Block:
         self.y = y - TRACK + 0.6
 
     def finish(self):
-        """Closes the last gate channel, then draws the tracks; returns the top of the block."""
-        self.gate_stubs = getattr(self, "gate_stubs", [])
+        """Closes the last gate channel."""
         self._channel(self.previous_gates, [])
-        self.y += 0.3
-        return self.y
 
     def route(self, trunk_x):
         """Draws every track, out to the net's trunk where it has one."""
@@ -175,9 +169,9 @@ class Bar:
         self.w, self.l, self.bottom, self.top = w, l, bottom, top
 
 
-def bank(d, bars, right, bottom):
+def bank(d, bars, right, bottom, trunks):
     """Bars side by side, ending at x = right; each end net on a Metal2 bus of its own, and buses of
-    nets that leave the bank on Metal4 from x = right + 1; returns {net: [y]} of those links."""
+    trunk nets on Metal4 from x = right + 1; returns {net: [y]} of those links."""
     pitch_gap = 1.0
     width = sum(bar.w for bar in bars) + pitch_gap * (len(bars) - 1)
     x = right - width
@@ -197,7 +191,7 @@ def bank(d, bars, right, bottom):
             y = edge + sign * (0.9 + level * TRACK)
             for cx, cy in points:
                 stub(d, cx, cy, y, width=0.3)
-            leaves = net in PORTS or net in TRUNK_NETS
+            leaves = net in trunks
             low = min(cx for cx, _ in points)
             high = right + 1.0 if leaves else max(max(cx for cx, _ in points), low + 0.6)
             d.hwire(2, y, low, high)
@@ -222,9 +216,6 @@ def capacitor(d, side, x, y, top, bottom, order):
     return {top: top_y, bottom: bottom_y}, escape
 
 
-TRUNK_NETS = set()
-
-
 def draw():
     d = Drawing("dt_bias")
     block = Block(d, 0.0, 0.0)
@@ -247,7 +238,7 @@ def draw():
         block.row("nmos", [n(10), dummy_core, core(), n(10), core(), n(10), nmos(50.0, 2.0, 5, middle, "NG"),
                            n(10), core(), n(10), core(), dummy_core, n(10)])
 
-    # XR
+    # XR, THE FOLLOWER COPY
     for _ in range(2):
         parts = [n(10)]
         for _ in range(3):
@@ -287,7 +278,7 @@ def draw():
     cascode = lambda w, ng, low, high: pmos(w, 1.0, ng, alternate(low, high, ng), "PCG")
     block.row("pmos", [p(8), cascode(104.0, 13, "P2", "NGC"), p(8), cascode(80.0, 10, "P3", "NBIAS"), p(8),
                        cascode(96.0, 12, "P6", "VGEN"), p(8), cascode(96.0, 12, "P8", "VG"), p(8)])
-    top = block.finish()
+    block.finish()
 
     # CAPACITORS over the rows, on Metal4 to the trunks
     links = {}
@@ -305,8 +296,7 @@ def draw():
 
     # RESISTORS left of the trunks
     count = block.nets()
-    TRUNK_NETS.update(net for net in count if net is not None and count[net] > 1)
-    TRUNK_NETS.update(links)
+    trunks = {net for net in count if count[net] > 1 or net in PORTS} | set(links)
     # XR1's five segments alternate with the VCM string, so VCM is a ratio of matched bars.
     string = ["VCM", "V1", "V2", "V3", "V4", "VSS"]
     bars = [Bar(0.5, 105.0, "VSS", "VSS")]
@@ -316,11 +306,10 @@ def draw():
     bars += [Bar(0.5, 105.0, "VSS", "VSS"), Bar(0.5, 97.0, "PC_PCG", "PC"), Bar(0.5, 97.0, "PC_PCG", "PCG")]
     bars += [Bar(0.5, 90.67, "RD_NR1", "RD"), Bar(0.5, 90.67, "RD_NR1", "RD_NR2"), Bar(0.5, 90.67, "NR", "RD_NR2")]
     bars += [Bar(0.5, 105.0, "VSS", "VSS")]
-    TRUNK_NETS.update(net for bar in bars for net in (bar.top, bar.bottom) if net in count)
-    shared = sorted(TRUNK_NETS)
-    trunk_x = {net: block.left - 1.5 - k * TRUNK_PITCH for k, net in enumerate(shared)}
+    trunks |= {net for bar in bars for net in (bar.top, bar.bottom) if net in count}
+    trunk_x = {net: block.left - 1.5 - k * TRUNK_PITCH for k, net in enumerate(sorted(trunks))}
     right = min(trunk_x.values()) - 2.0
-    bank_links = bank(d, bars, right, 20.0)
+    bank_links = bank(d, bars, right, 20.0, trunks)
 
     # TRUNKS
     block.route(trunk_x)

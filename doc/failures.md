@@ -131,3 +131,13 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Cross-coupled pMOS of 1u made the latch's threshold follow the SR latch's state when hot (0.24 to 0.35 mV at 125 C, tt, latch alone), because regeneration became slow. They stay at 0.5u.
 - With the tail drawn as 0.5u/0.5u halves, DRC M1.b failed: the TAIL tap pad came 0.055 um from the gate's Metal1 bar on a finger only 0.5 um tall. The tail is drawn as halves of 1u/1u.
 - With the present 2u/1u tail the extracted latch's threshold still moves by -73/+163 uV with the SR latch's state at ss, 125 C; a 3u/1u tail brings it to -6/+15 uV but came after the final CI run (review item B4).
+
+## Sensor and bias layout
+
+- The first pMOS rows of the bias, with 0.6 um of field between devices, failed pSD.b (0.31 um), because the kit's pMOS PCell draws pSD 0.18 um past its activ. Devices in a row now stand 0.8 um apart.
+- The bias stacks, five 10 um fingers in one diffusion, were 52 um long and failed LU.b, which wants a substrate tie within 20 um of every nMOS activ. Each stack is drawn as three and two fingers with a tap between, and every row has a tap at least every 38 um.
+- Single fingers under 0.3 um (the start-up devices before the freeze) come from the PCell with their activ widened to 0.3 um at the contacts and their strips and gate moved by 0.03 to 0.06 um, so stubs drawn at the usual places failed M1.a. The script places such fingers from the PCell's own offsets.
+- A MIM device may not exceed 5625 um2 (MIM.g), so the 82u x 82u XCF is drawn as two 58u x 58u plates, which LVS merges into one.
+- The VCM string was first chained from the bottom of each bar to the top of the next, and LVS found eight resistor ends on nets of their own. Consecutive bars now share alternate ends.
+- Two capacitor links on Metal4 at the same height shorted VG and VCM. Each capacitor of a row now leaves at heights of its own.
+- With the bias as it stood before the freeze, the start-up bench on the extracted bias stopped at tt and -40 C, 0.26 us into the 1 us ramp, with a time step too small at VDD, while the same bench with the schematic bias settled in 10.2 us. Runs without the extracted capacitances, without the dummies, without the junction areas, with XRP, XRD and XCF in one piece each, all stopped at the same instant. The frozen circuit, drawn, settles in 11.0 us there. The cause was not found.

@@ -140,4 +140,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - A MIM device may not exceed 5625 um2 (MIM.g), so the 82u x 82u XCF is drawn as two 58u x 58u plates, which LVS merges into one.
 - The VCM string was first chained from the bottom of each bar to the top of the next, and LVS found eight resistor ends on nets of their own. Consecutive bars now share alternate ends.
 - Two capacitor links on Metal4 at the same height shorted VG and VCM. Each capacitor of a row now leaves at heights of its own.
-- With the bias as it stood before the freeze, the start-up bench on the extracted bias stopped at tt and -40 C, 0.26 us into the 1 us ramp, with a time step too small at VDD, while the same bench with the schematic bias settled in 10.2 us. Runs without the extracted capacitances, without the dummies, without the junction areas, with XRP, XRD and XCF in one piece each, all stopped at the same instant. The frozen circuit, drawn, settles in 11.0 us there but stopped the same way at slow and -40 C, 0.38 us into the ramp. The same netlist passed the ramp when the deck started the transient without its first operating point, and with its parallel fingers merged, so the failure is numerical. With rshunt=1e12 in the bias configuration it settles in 12.7 us. The channel configuration runs the same row without the shunt.
+- With the bias as it stood before the freeze, the start-up bench on the extracted bias stopped at tt and -40 C, 0.26 us into the 1 us ramp, with a time step too small at VDD, while the same bench with the schematic bias settled in 10.2 us. Runs without the extracted capacitances, without the dummies, without the junction areas, with XRP, XRD and XCF in one piece each, all stopped at the same instant. The frozen circuit, drawn, settles in 11.0 us there but stopped the same way at slow and -40 C, 0.38 us into the ramp. The same netlist passed the ramp in a deck that skips the first operating point, with or without its parallel fingers merged, so the failure is numerical. With rshunt=1e12 in the bias configuration it settles in 12.7 us. The channel configuration runs the same row without the shunt.

@@ -31,6 +31,16 @@ set level = "$&value"
 alter vhold dc = $level
 alter rhold = 10
 
+* LEAKAGE WITH EVERY UNIT IN THE DUMP
+* The same state for every pointer, so it is solved once. Each operating point
+* of the drawn sensor and bias costs seconds.
+foreach unit 0 1 2 3 4 5 6 7 8
+  alter vsel{$unit} dc = 0
+end
+op
+let value = -i(vhold)
+set idle = "$&value"
+
 * EVERY POINTER
 * Pointer p compares unit p alone with the other eight together, both with VS
 * held at the same level. Pointer 0 is the row's figure.
@@ -48,9 +58,6 @@ foreach pointer 0 1 2 3 4 5 6 7 8
   foreach unit 0 1 2 3 4 5 6 7 8
     alter vsel{$unit} dc = 0
   end
-  op
-  let value = -i(vhold)
-  set idle = "$&value"
   alter vsel{$pointer} dc = $vhigh
   op
   let value = -i(vhold)

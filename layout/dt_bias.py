@@ -3,6 +3,7 @@ from common import Drawing, Mos, pcell, well_tap
 
 TRACK = 0.7
 GAP = 0.8                                      # activ to activ in a row
+WELL_GAP = 2.5                                 # activ to activ across wells on different nets (NW.b1)
 TRUNK_PITCH = 0.8
 PORTS = ("VDD", "VSS", "NBIAS", "NCAS", "PBIAS", "VG", "VCM", "EN")
 XR1_L = 104.78                                 # five in parallel equal the 2u/82.3u bar of the schematic before
@@ -35,9 +36,15 @@ class NarrowMos(Mos):
 
 
 class Tap:
-    def __init__(self, kind, height):
-        self.kind, self.net = kind, "VDD" if kind == "ntap1" else "VSS"
+    def __init__(self, kind, height, net=None):
+        self.kind, self.net = kind, net or ("VDD" if kind == "ntap1" else "VSS")
         self.width, self.height, self.gate, self.strips = (1.0 if kind == "ntap1" else 0.5), max(height, 1.0), None, []
+
+
+class Well:
+    """Ends one nwell of a pMOS row and starts the next, for devices whose bodies sit on other nets."""
+
+    height = 0.0
 
 
 def stub(d, x, y0, y1, width=0.16):
@@ -65,6 +72,8 @@ class Block:
         gates = self.previous_gates
         strips = []
         for part in parts:
+            if isinstance(part, Well):
+                continue
             for net in ([part.net] if isinstance(part, Tap) else part.strips):
                 if net is not None and net not in strips:
                     strips.append(net)
@@ -72,9 +81,13 @@ class Block:
         y = self.y
         height = max(part.height for part in parts)
         x = self.left
+        wells = [x]
         placed = []
         for part in parts:
-            if isinstance(part, Tap):
+            if isinstance(part, Well):
+                wells += [x - GAP, x - GAP + WELL_GAP]
+                x = wells[-1]
+            elif isinstance(part, Tap):
                 box = well_tap(d, part.kind, x, y, part.width, height)
                 centre = (box[0] + box[2]) / 2
                 stub(d, centre, box[1] + 0.1, self.track_y[self.channel, "strip", part.net])
@@ -87,9 +100,12 @@ class Block:
                         continue
                     stub(d, mos.strip(k), y + 0.1, self.track_y[self.channel, "strip", net])
                     self._use("strip", net, mos.strip(k))
-            x += part.width + GAP
+            if not isinstance(part, Well):
+                x += part.width + GAP
+        wells.append(x - GAP)
         if kind == "pmos":
-            d.rect("nwell", self.left - 0.31, y - 0.31, x - GAP + 0.31, y + height + 0.31)
+            for left, right in zip(wells[::2], wells[1::2]):
+                d.rect("nwell", left - 0.31, y - 0.31, right + 0.31, y + height + 0.31)
         self.gate_stubs = []
         for part, mos in placed:
             middle = mos.gate("top")
@@ -256,15 +272,17 @@ def draw():
                        nmos(0.3, 0.13, 1, ["ENB", "VSS"], "EN"), nmos(0.3, 0.13, 1, ["ENI", "VSS"], "ENB"), n(10)])
 
     # PC MIRRORS AT L = 2, PBIAS, THE NCAS MIRROR AND THE VG BUFFER
-    # XPD and XP5 alternate by finger pairs in one diffusion; XMR sits between the halves of XMP.
+    # XPD and XP5 alternate by finger pairs in one diffusion. XMR sits between the halves of XMP,
+    # and each of the three has a well of its own on its source, with taps at mirrored places.
     half = lambda w, drain: pmos(w, 2.0, 2, [drain, "VDD", drain], "PC")
     pair = ["PL", "VDD", "NCAS", "VDD"] * 3 + ["PL"]
     block.row("pmos", [p(8), half(2.0, "P2"), half(4.0, "PC"), pmos(2.0, 2.0, 1, ["VCM", "VDD"], "PC"),
                        half(4.0, "PC"), half(2.0, "P2"), p(8), pmos(1.9, 4.0, 1, ["PBIAS", "VDD"], "PBIAS"), p(8),
-                       pmos(96.0, 2.0, 12, pair, "PL"), p(8),
-                       pmos(64.0, 1.0, 8, alternate("VSS", "VG", 8), "VY"), p(8),
-                       pmos(32.0, 1.0, 4, alternate("VY", "VGEN", 4), "VY"), p(8),
-                       pmos(64.0, 1.0, 8, alternate("VSS", "VG", 8), "VY"), p(8)])
+                       pmos(96.0, 2.0, 12, pair, "PL"), p(8), Well(),
+                       Tap("ntap1", 8, "VG"), pmos(64.0, 1.0, 8, alternate("VSS", "VG", 8), "VY"), Well(),
+                       Tap("ntap1", 8, "VGEN"), pmos(32.0, 1.0, 4, alternate("VY", "VGEN", 4), "VY"),
+                       Tap("ntap1", 8, "VGEN"), Well(),
+                       pmos(64.0, 1.0, 8, alternate("VSS", "VG", 8), "VY"), Tap("ntap1", 8, "VG")])
 
     # PC MIRRORS AT L = 10, mirrored about the middle, START-UP AND POWER-DOWN
     long = [pmos(8.9, 10.0, 1, ["P3", "VDD"], "PC"), pmos(12.9, 10.0, 1, ["P6", "VDD"], "PC"),

@@ -176,3 +176,6 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The VCM string was first chained from the bottom of each bar to the top of the next, and LVS found eight resistor ends on nets of their own. Consecutive bars now share alternate ends.
 - Two capacitor links on Metal4 at the same height shorted VG and VCM. Each capacitor of a row now leaves at heights of its own.
 - With the bias as it stood before the freeze, the start-up bench on the extracted bias stopped at tt and -40 C, 0.26 us into the 1 us ramp, with a time step too small at VDD, while the same bench with the schematic bias settled in 10.2 us. Runs without the extracted capacitances, without the dummies, without the junction areas, with XRP, XRD and XCF in one piece each, all stopped at the same instant. The frozen circuit, drawn, settles in 11.0 us there but stopped the same way at slow and -40 C, 0.38 us into the ramp. The same netlist passed the ramp in a deck that skips the first operating point, with or without its parallel fingers merged, so the failure is numerical. With rshunt=1e12 in the bias configuration it settles in 12.7 us. The channel configuration runs the same row without the shunt.
+- The bias layout kept XMP and XMR in the row's nwell on VDD after the schematic moved their bodies to their own sources, and LVS reported VDD with two pMOS bodies too many and VGEN unmatched. XMR and each half of XMP now sit in nwells of their own, tapped on VGEN and VG at mirrored places, with 1.88 um of p-well to the next well (NW.b1 asks 1.8 um between wells on different nets). The area is unchanged at 37740 um2.
+- With the pull-up gate of XT0 on VDD (the dead_startup fault, drawn as well), the start-up bench on the extracted bias at slow and -40 C stopped 0.38 us into the 1 us ramp with a time step too small at VDD, in both configurations, and the row gave no value. In the same run of the channel configuration the 100 us ramp settled 54.1 us after its end and the copy held in the dead state never reached the running current. The bench gets no value there, so the fault cannot pass the row unnoticed, but its catch rests on the aborted ramp as much as on the dead copy.
+- In the bias configuration the shunt makes the transient's operating point fall back to a transient one at slow and -40 C, and that fallback starts the copy held in the dead state. The dead copy then reads 0 us there, with and without the fault, while the channel configuration, which has no shunt, reads 12.86 us for it. Only the channel configuration exercises the dead state at that point.

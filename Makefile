@@ -31,6 +31,8 @@ test: setup
 signoff: setup layout
 	signoff run $(CONFIG)
 	signoff run signoff/comparator.toml
+	signoff run signoff/bias.toml
+	signoff run signoff/sensor.toml
 
 check: test signoff
 

@@ -4,6 +4,11 @@ dartherm I:8I ratio error of dt_sensor with dt_bias at every DEM pointer
 
 * HOLD
 * Vhold keeps VS at its 8I level, so every unit is compared at the same drain voltage.
+* The rows judge pointer 0 alone. --at pointers=9 prints every pointer's figure as well, which on the
+* drawn sensor and bias costs two operating points of a few seconds each a pointer.
+.param pointers = 1
+Vpointers pointers 0 {pointers}
+
 Vhold hold 0 0.8
 Rhold hold vs 10
 
@@ -14,6 +19,8 @@ optran 1 1 1 100n 200u 0
 op
 let value = v(vdd)
 set vhigh = "$&value"
+let value = v(pointers)
+set count = "$&value"
 
 * VS LEFT FREE AT 8I
 alter rhold = 1e12
@@ -45,6 +52,7 @@ set idle = "$&value"
 * Pointer p compares unit p alone with the other eight together, both with VS
 * held at the same level. Pointer 0 is the row's figure.
 foreach pointer 0 1 2 3 4 5 6 7 8
+ if $pointer < $count
   foreach unit 0 1 2 3 4 5 6 7 8
     if $unit = $pointer
       alter vsel{$unit} dc = 0
@@ -78,6 +86,7 @@ foreach pointer 0 1 2 3 4 5 6 7 8
   else
     echo ratio_error_p{$pointer}_pct = $&error
   end
+ end
 end
 .endc
 

@@ -16,7 +16,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - MSF at an inversion level of 0.05 at 8I and 125 C (fast corner) bends the step away from UT ln 8 by a term in the square root of IC, which leaves about 1.07 C after the two-point trim at -40 C.
      - high
      - MSF sized for an inversion level at 8I of 0.007 or less at the fast corner.
-     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.68 uA) and the MSF size from the cell (1320u/1u), and looks the density up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0070. The model's term ``follower_and_supply``, from the simulated step at each corner, is -0.20 to +0.13 C at the eight points at fast (mean of 25 parts in the ``signoff run`` of ``.ci/run``).
+     - ``make msf-inversion`` reads the MSF current at 8I from ``benches/sensor_op.sp`` at the fast corner (7.68 uA) and the MSF size from the cell (1320u/1u), and looks the density up in ``dartherm/tables/gmid_nmos_ff.csv``. It gave an inversion level of 0.0070. The model's term ``follower_and_supply`` carries the simulated step at each corner into the ``trim_error_*`` rows of the results table below.
    * - 2
      - Systematic terms with the same sign in every part were added in quadrature, so the error budget read 1.2 C where the sum is 2.05 to 2.3 C.
      - high
@@ -36,17 +36,17 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - 100 um2 unit sinks give 1.35 to 1.55 % of ratio error at the slow corner once the current factor and the fixed W offset are counted.
      - high
      - Each unit sized at the slow corner for 0.7 % (3 sigma) from all three terms, in series devices of 10 um or less.
-     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C. The worst 3 sigma bound is 0.43 % at slow and -40 C in the whole ``signoff run`` of ``.ci/run`` (0.61 % with the first follower and units).
+     - The ``ratio_error`` row over 30 samples at every corner, at -40 and 125 C, on the schematic in ``dartherm.toml`` and on the drawn sensor and bias in ``sensor.toml`` (results tables below; 0.61 % with the first follower and units).
    * - 6
      - A preamp with about 40 fF of latch load integrates to 180 uV of input noise at 125 C.
      - high
      - MIM load of about 0.25 pF on each preamp output. The figure is the integrated output noise over the gain squared.
-     - The ``preamp_noise`` row at every corner at 125 C, an estimate from .noise on the extracted comparator at the real decision common mode. It reads 67.2, 67.9 and 66.4 uV at tt, slow and fast in the ``signoff run`` of ``.ci/run``.
+     - The ``preamp_noise`` row at every corner at 125 C, an estimate from .noise on the extracted comparator at the real decision common mode (results table below).
    * - 7
      - With 0.25 pF loads and a 10 uA tail, recovery from 25 mV the other way takes 87 to 106 ns at slow, so a latch clocked at 100 ns can decide wrongly.
      - medium
      - A larger preamp tail for a time constant near 8 ns at slow.
-     - The ``decision_time`` row at every corner, both polarities, on the extracted comparator. It reads 102.4, 105.3 and 101.8 ns at tt, slow and fast in the ``signoff run`` of ``.ci/run``.
+     - The ``decision_time`` row at every corner, both polarities, on the extracted comparator, with the latch fired at a series of delays (finding 27, results tables below).
    * - 8
      - At ss, 1.08 V and -40 C the sink, its cascode and the steering switch need more than the VS that was planned, and nothing ran at ss, 1.08 V and 125 C.
      - medium
@@ -56,7 +56,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - A conversion returns the floor of its threshold, so a trim on exact thresholds leaves -0.27 C everywhere, and a 1 LSB search offset at 30 C becomes 1.1 C at -40 C.
      - medium
      - A trim point is the 50 % threshold minus 0.5 LSB, and the test mode compares at the same time and after the same hold as the last SAR bit.
-     - The ``trim_search`` row (0 LSB at every corner at 30 and 100 C in the ``signoff run`` of ``.ci/run``), ``tests/test_trim.py`` with a seeded noisy comparator of known threshold, and ``tests/test_model.py``, in which a dithered conversion averages to the trim point within 0.03 LSB.
+     - The ``trim_search`` row (results table below), ``tests/test_trim.py`` with a seeded noisy comparator of known threshold, and ``tests/test_model.py``, in which a dithered conversion averages to the trim point within 0.03 LSB.
    * - 10
      - The trim search ran at each corner's own temperature and supply instead of at the trim points.
      - medium
@@ -101,7 +101,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - VG = 10/12 VDD, so a supply change between plate release and a decision moves VS and the sampled step.
      - medium
      - VG is referred to ground, the bias core runs at 4 uA, and the pMOS mirrors that feed VG, NBIAS and the core have cascodes whose gate follows VDD. A 10 mV VDD step inside the hold is a case of the supply bench, judged by the project's own row ``hold_supply_step`` (1 LSB or less, the bound the specification gives the whole supply range at rest).
-     - ``hold_supply_step`` reads -0.47 LSB at tt in the ``signoff run`` of ``.ci/run``. It read -77.9 LSB with the resistor string and -1.43 LSB with VG referred to ground and the 1 uA bias.
+     - The ``hold_supply_step`` row (results table below). It read -77.9 LSB with the resistor string and -1.43 LSB with VG referred to ground and the 1 uA bias.
    * - 19
      - The SAR logic carries a partial sum through IDLE, so a sum after ``run`` falls and rises holds a stale code.
      - medium
@@ -121,25 +121,64 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The start-up figure is relative to the transient's own final current, so a bias that never starts settles to its leakage current and passes.
      - high
      - The start-up bench measures settling against the running operating point found separately, fails when that current is not reached, loads the bias with the nine units and repeats with a slow supply ramp.
-     - The ``bias_startup`` row at every corner at -40 and 125 C (worst 14.5 us at slow and -40 C in the ``signoff run`` of ``.ci/run``), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
+     - The ``bias_startup`` row at every corner at -40 and 125 C, on the schematic and on the drawn bias (results tables below), and the planted fault ``dead_startup``, which fails it at -40 C because the copy that starts from the dead state never reaches the running current.
    * - B2
      - The model, with the comparator's offset taken from its own runs at -40, 60 and 125 C, showed that with the first latch the offset after the two-point trim did not follow a constant plus a PTAT part. The latch's offset (up to 15 mV at its input over 25 parts) is referred through a preamp gain that is 5.4 below 50 C and 6.2 at 125 C, and the latch's own offset moved over temperature. The offset bench on the extracted comparator confirmed drifts of up to 1.8 mV between -40 and 125 C (``signoff sim signoff/dartherm.toml offset --corner tt --samples 6 --at temp=-40,125``). The latch's integration-phase noise, 1.3 mV at its input, was 0.5 C a reading.
      - high
      - The latch's input pair went from 4 to 32 um, the cross-coupled pMOS from 1u/0.13u to 8u/0.5u, the cross-coupled nMOS from 0.5u/0.13u to 4u/1u and the tail from 2u/0.13u to 2u/1u. The longer cross-coupled nMOS took the bend out of the offset, and the larger pair and slower tail lower the noise. The cell was drawn again (2110 um2).
-     - The ``trim_error_*`` rows went from -7.7 and -8.3 C at -40 C (first latch) to -1.55 to +1.52 C over the eight points, the comparator offset term from 2.6 to 0.17 C at one sigma at -40 C and fast, and ``comparator_offset`` from -3.75 to +4.15 mV to -0.89 to +0.89 mV (``signoff run`` of ``.ci/run``). The latch's noise is still the largest random term, 0.37 C a reading at the worst point.
+     - The ``trim_error_*`` rows went from -7.7 and -8.3 C at -40 C (first latch) to within the limit over the eight points, and ``comparator_offset`` from -3.75 to +4.15 mV to the figures of the results table below.
    * - B3
      - The channel deck fails its operating point at tt, 1.2 V, -40 C: at the operating point every output of the co-simulated logic is low, so no unit feeds the follower, and the transient cannot solve that state.
      - medium
-     - The agreement bench ramps the supply over the first 200 ns, before reset is released, so the solver starts from zero and the settle count covers the bias start-up. ``benches/channel.sp`` runs at tt and 27 C only and is left as it is.
-     - The ``model_agreement`` row at tt and -40 C.
+     - ``benches/channel.sp`` ramps VDD from 0 over the first 200 ns, so the solver starts from zero and the settle count covers the bias start-up. The agreement bench runs the deck as it is. ``benches/supply.sp`` still starts at full supply.
+     - ``signoff sim signoff/dartherm.toml channel --corner tt --at temp=-40`` converts (code 469, 36.5 uA) with no transient fallback in its log. The ``model_agreement`` row at every corner at -40 and 125 C.
    * - B4
-     - With the present 2u/1u tail the extracted latch's threshold moves by 0.12 mV either way with the state that the SR latch holds from the previous decision, at ss, 1.2 V, 125 C and no mismatch, because the weakly inverted cross-coupled pairs regenerate slowly when the tail is weak. A threshold that remembers the last decision acts like noise of that size on the LSB decisions.
+     - With the 2u/1u tail the extracted latch's threshold moved with the state that the SR latch held from the previous decision (0.12 mV at ss, 125 C in a deck with a short reset).
      - medium
-     - A 3u/1u tail brings it to 0.01 mV in the same run of the latch alone. That sizing was found after the final ``.ci/run`` and is not in this design.
-     - Not mended. The decision row at slow and the comparator benches at the crossings (109.1 ns at worst) pass with the present tail, and no row measures the hysteresis.
+     - The tail is 3u/1u, drawn again (dt_latch stays 2110 um2, DRC and LVS clean).
+     - ``signoff sim benches/runs.toml latch_memory --corner tt,slow,fast --at temp=-40,125``, the latch alone with the channel's 250 ns of reset between decisions: at most 13.2 uV (slow, -40 C) against 20 uV. The same bench read only -0.49 uV with the 2u tail, so the earlier 0.12 mV came from a shorter reset, which was not repeated.
    * - B5
-     - The model reads the latch's noise from the first device whose gate is INP and whose source is TAIL. The extraction splits the input device into one device per finger, some with drain and source swapped, so the model integrates gm over one finger of eight and overstates the latch noise of the drawn latch about three times (1.04 mV instead of 0.37 mV at its input at 125 C, summed over every finger in a separate run of the latch alone). Its latch search also steps by 78 uV, about half the bend that matters, so a latch without mismatch reads offsets of +-39 uV that change sign with temperature.
+     - The model read the latch's noise from one finger of the eight of the drawn input device and overstated it about three times.
      - medium
-     - Sum gm and charge over every finger of the input device in either orientation, and search the latch in 13 decisions. Not made: found after the final ``.ci/run``.
-     - Not mended. The error is pessimistic: the trim rows are met with the latch's noise overstated, and the budget in ``doc/datasheet.md`` carries the overstated figure.
-
+     - Every extracted device with its gate on INP between the tail and the output counts, in either orientation.
+     - ``tests/test_model.py`` (fingers in both orientations), and the model bench, whose latch term fell from 0.37 C to 0.14 C a reading at the worst point (``signoff sim signoff/dartherm.toml model --corner tt --samples 25``). The budget in ``doc/datasheet.md`` follows.
+   * - 22
+     - The comparator's threshold moves with the supply part by part (up to 1 LSB from 1.08 to 1.32 V), and the model took the latch's offset at 1.2 V only.
+     - medium
+     - The model's latch deck searches the offset at 1.08, 1.2 and 1.32 V for every part, at -40 and 125 C, with the shift taken as linear in temperature to hold the CPU time of a part.
+     - ``signoff sim signoff/dartherm.toml offset --corner tt --samples 30 --at vdd=1.08,1.32``: -0.83 to +0.95 mV at 1.08 V, -0.80 to +1.04 mV at 1.32 V, a shift of -62.8 to +155.7 uV per part. ``signoff sim benches/runs.toml agreement --corner fast_low`` (ff, 1.08 V, 125 C): transistor code 772 and fractional 773.16 against the model's 773 and 773.05. The nominal part still sits 0.2 to 1.2 LSB below its fractional code at 125 C in the channel, an offset that the static block decks do not show; its cause is open.
+   * - 23
+     - VS fell 51 to 78 uV between the MSB decision and the end of a conversion, because the kick of VG at the step settled over microseconds through NBIAS.
+     - medium
+     - VG is driven by a pMOS follower (XMP) from a level-shifted copy of the old VG node, so a kick returns within about 0.1 us, and the comparator's PBIAS is a diode of its own fed from NBIAS, so the preamp tail's kick stays off the core. The model adds the step's settling at each decision time from ``benches/model/settling.sp``. The agreement and trim benches print fractional differences.
+     - The project's row ``vs_drift`` (0.1 LSB) on the agreement bench at every corner at -40 and 125 C; it misses at slow and -40 C and stands in ``signoff/pending``. ``signoff sim benches/runs.toml step_kick --corner tt`` reads -3.0 uV against -44 uV before. ``model_fractional_error_lsb`` and ``search_fractional_error_lsb`` in the results of the same run.
+   * - 24
+     - The channel draws 96 uA at fast, 125 C, always, and a supply that comes up after ``rst_n`` gives sums on a starting bias.
+     - medium
+     - Power-down through EN and ``enable``; the datasheet gives the current at every corner and the reset rule (VDD in range 20 us or more before ``rst_n`` or ``enable`` rises).
+     - The project's rows ``powerdown_current`` and ``wakeup_settle``; ``signoff sim benches/runs.toml channel_corner --corner slow,fast,fast_low`` for the running current (33.9, 86.5 and 84.8 uA); ``signoff sim benches/runs.toml channel_ramp --corner tt --at supply_delay=10u`` for the supply after ``rst_n``.
+   * - 25
+     - Documents gave different figures for the same run.
+     - low
+     - Every table of results is written by ``dartherm/results.py`` from the values of one whole run, committed in ``doc/results/`` with the name of the run.
+     - ``tests/test_results.py``, which also fails when a document's table differs from what the script writes.
+   * - 26
+     - The comparator's open row was not a tool fault: dt_bias had no layout.
+     - low
+     - dt_bias is drawn, and ``comparator.toml`` gives it its layout, so ``decision_time`` is judged on drawn netlists.
+     - The comparator configuration's ``decision_time`` row (results table below).
+   * - 27
+     - The decision figure was the clock's placement (100 ns) plus the regeneration, so it could not show the preamp's recovery.
+     - low
+     - The decision bench fires the latch at 20 to 140 ns after the step in 20 ns steps, both polarities, and prints the earliest delay from which every later one decides correctly, plus the regeneration. A bench in which no delay decides prints 1000 ns.
+     - The ``decision_time`` rows (85.4, 87.4 and 65.0 ns at tt, slow and fast from ``signoff sim signoff/dartherm.toml decision --corner tt,slow,fast``; results tables below).
+   * - 29
+     - With ``run`` high, a low ``enable`` in the middle of a sum left conversions going on a dead and then a starting bias.
+     - high
+     - ``enable`` low returns the logic to idle from any phase at the next edge, clears the partial sum, suppresses ``code_valid`` and ``sum_valid``, lowers ``bias_en``, and the settle count runs again after it rises.
+     - Cases of the logic bench: ``enable`` low mid-sum, mid-conversion, for one cycle, in test mode and within the settle count, each followed by a sum of nine fresh codes, and two random runs that toggle ``enable``; the reset test with a power-down; the flow run again (``logic_bench``, ``logic_reset``, ``flow_*`` rows).
+   * - 32
+     - A 12 by 9 rotation of the unit devices leaves the units' column centroids between 3.25 and 4.75.
+     - low
+     - Rows 9 to 11 place units 0 to 2 in columns 0, 4 and 8, units 3 to 5 in columns 1, 5 and 6, and units 6 to 8 in columns 2, 3 and 7.
+     - ``tests/test_layout.py`` computes each unit's centroid from the devices that ``layout/dt_sensor.py`` places (every one at the grid's centre) and shows that the old rows 9 to 11 would leave 9.9 um of offset.

@@ -5,7 +5,7 @@ CONFIG := signoff/dartherm.toml
 SAR_VVP := build/dt_sar.vvp
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: setup rtl conversion test check signoff layout layout-plots tables plots datasheet-plots model logic flow ramp dac-transfer droop linearity sensor-noise junction-op msf-inversion sensor-op corners crossings clean
+.PHONY: setup rtl conversion test check signoff layout layout-plots tables results plots datasheet-plots model logic flow ramp dac-transfer droop linearity sensor-noise junction-op msf-inversion sensor-op corners crossings clean
 
 setup: $(VENV)/.installed rtl
 
@@ -54,6 +54,10 @@ tables: setup
 
 plots: setup
 	$(PY) -m dartherm.plot_conversion
+
+# Every table of results, from the values of the run in doc/results
+results: setup
+	$(PY) -m dartherm.results write
 
 # The model at every corner with 25 parts, and the agreement runs, for the datasheet's curves
 datasheet-plots: setup layout

@@ -141,7 +141,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The model read the latch's noise from one finger of the eight of the drawn input device and overstated it about three times.
      - medium
      - Every extracted device with its gate on INP between the tail and the output counts, in either orientation.
-     - ``tests/test_model.py`` (fingers in both orientations), and the model bench, whose latch term fell from 0.37 C to 0.14 C a reading at the worst point (``signoff sim signoff/dartherm.toml model --corner tt --samples 25``). The budget in ``doc/datasheet.md`` follows.
+     - ``tests/test_model.py`` (fingers in both orientations), and the model bench, whose latch term fell from 0.37 C to 0.15 C a reading at the worst point of the trim rows (model runs of the run named below). The budget in ``doc/datasheet.md`` follows.
    * - 22
      - The comparator's threshold moves with the supply part by part (up to 1 LSB from 1.08 to 1.32 V), and the model took the latch's offset at 1.2 V only.
      - medium
@@ -156,7 +156,7 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - The channel draws 96 uA at fast, 125 C, always, and a supply that comes up after ``rst_n`` gives sums on a starting bias.
      - medium
      - Power-down through EN and ``enable``; the datasheet gives the current at every corner and the reset rule (VDD in range 20 us or more before ``rst_n`` or ``enable`` rises).
-     - The project's rows ``powerdown_current`` and ``wakeup_settle``; ``signoff sim benches/runs.toml channel_corner --corner slow,fast,fast_low`` for the running current (33.9, 86.5 and 84.8 uA); ``signoff sim benches/runs.toml channel_ramp --corner tt --at supply_delay=10u`` for the supply after ``rst_n``.
+     - The project's rows ``powerdown_current`` and ``wakeup_settle``; ``signoff sim benches/runs.toml channel_corner --corner slow,fast,fast_low`` for the running current (33.9, 86.5 and 84.8 uA); ``signoff sim benches/runs.toml channel_ramp --corner tt --at supply_delay=10u``, with the supply in range 9.7 us after ``rst_n``: the first conversion reads fractional code 590.26 against 591.50 with the supply in range before reset (the same deck without the delay), 1.24 LSB low, which is why the datasheet gives the reset rule.
    * - 25
      - Documents gave different figures for the same run.
      - low
@@ -182,3 +182,276 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - low
      - Rows 9 to 11 place units 0 to 2 in columns 0, 4 and 8, units 3 to 5 in columns 1, 5 and 6, and units 6 to 8 in columns 2, 3 and 7.
      - ``tests/test_layout.py`` computes each unit's centroid from the devices that ``layout/dt_sensor.py`` places (every one at the grid's centre) and shows that the old rows 9 to 11 would leave 9.9 um of offset.
+
+Results of the run
+------------------
+
+The figures that the table refers to come from one whole run of every configuration.
+
+.. results: dartherm
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - status
+     - source
+   * - trim_error_m40c_1v08
+     - -2 to 2 C, 3 sigma of 25
+     - -1.401 to 1.492 C
+     - fast, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_m40c_1v32
+     - -2 to 2 C, 3 sigma of 25
+     - -1.2 to 1.209 C
+     - fast, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_0c_1v08
+     - -2 to 2 C, 3 sigma of 25
+     - -1.235 to 1.335 C
+     - fast, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_0c_1v32
+     - -2 to 2 C, 3 sigma of 25
+     - -1.18 to 1.134 C
+     - slow, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_60c_1v08
+     - -2 to 2 C, 3 sigma of 25
+     - -1.448 to 1.093 C
+     - tt, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_60c_1v32
+     - -2 to 2 C, 3 sigma of 25
+     - -1 to 1.221 C
+     - tt, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_125c_1v08
+     - -2 to 2 C, 3 sigma of 25
+     - -1.698 to 1.385 C
+     - slow, 3sigma of 25 samples
+     - met
+     - model
+   * - trim_error_125c_1v32
+     - -2 to 2 C, 3 sigma of 25
+     - -0.9659 to 1.041 C
+     - fast, 3sigma of 25 samples
+     - met
+     - model
+   * - one_point_error_m40c
+     - -1 to 1 C, 3 sigma of 25
+     - -1.513 to 1.914 C
+     - fast, 3sigma of 25 samples
+     - missed, stretch, gates nothing
+     - model
+   * - one_point_error_125c
+     - -1 to 1 C, 3 sigma of 25
+     - -2.138 to 1.567 C
+     - tt, 3sigma of 25 samples
+     - missed, stretch, gates nothing
+     - model
+   * - preamp_noise
+     - 80 uV or less
+     - 67.08 to 68.8 uV
+     - fast temp=125
+     - met
+     - schematic netlists
+   * - preamp_noise_stretch
+     - 50 uV or less
+     - 67.08 to 68.8 uV
+     - fast temp=125
+     - missed, stretch, gates nothing
+     - schematic netlists
+   * - decision_time
+     - 150 ns or less
+     - 65.01 to 87.43 ns
+     - slow
+     - met
+     - schematic netlists
+   * - ratio_error
+     - -1 to 1 %, 3 sigma of 30
+     - -0.7666 to 0.6647 %
+     - slow temp=-40, 3sigma of 30 samples
+     - met
+     - schematic netlists
+   * - bias_startup
+     - 20 us or less
+     - 7.669 to 11.98 us
+     - slow temp=-40
+     - met
+     - schematic netlists
+   * - conversion_typical
+     - -2 to 2 LSB
+     - -0.01286 LSB
+     - tt
+     - met
+     - schematic netlists
+   * - supply_current
+     - 50 uA or less
+     - 48.82 uA
+     - tt
+     - met
+     - schematic netlists
+   * - supply_droop
+     - -1 to 1 LSB
+     - -0.1876 LSB
+     - tt
+     - met
+     - schematic netlists
+   * - model_agreement
+     - -2 to 2 LSB
+     - -1 to 1 LSB
+     - tt temp=-40
+     - met
+     - model against the channel
+   * - trim_search
+     - -1 to 1 LSB
+     - 0 LSB
+     - tt temp=30 vdd=1.2
+     - met
+     - channel, test mode
+   * - logic_bench
+     - 0 or less
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - logic_reset
+     - 0 or less
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - flow_setup
+     - 0 ns or more
+     - 48.56 ns
+     - tt
+     - met
+     - OpenROAD flow
+   * - flow_hold
+     - 0 ns or more
+     - 0.1158 ns
+     - tt
+     - met
+     - OpenROAD flow
+   * - flow_route
+     - 0 or less
+     - 0
+     - tt
+     - met
+     - OpenROAD flow
+   * - comparator_offset
+     - -22 to 38 mV
+     - -1.266 to 1.452 mV
+     - tt sample 6
+     - met
+     - schematic netlists
+   * - hold_supply_step
+     - -1 to 1 LSB
+     - -0.4926 LSB
+     - tt
+     - met
+     - schematic netlists
+   * - dac_missing_codes
+     - 0.5 LSB or more
+     - 1 LSB
+     - tt
+     - met
+     - model
+   * - powerdown_current
+     - 0.1 uA or less
+     - 0.02216 uA
+     - tt
+     - met
+     - schematic netlists
+   * - wakeup_settle
+     - 20 us or less
+     - 7.708 to 11.66 us
+     - slow temp=-40
+     - met
+     - schematic netlists
+   * - vs_drift
+     - -0.1 to 0.1 LSB
+     - -0.1085 to 0.0522 LSB
+     - slow temp=-40
+     - missed
+     - model against the channel
+
+.. end results
+
+.. results: comparator
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - status
+     - source
+   * - decision_time
+     - 150 ns or less
+     - 65.01 to 87.43 ns
+     - slow
+     - met
+     - layout netlists
+
+.. end results
+
+.. results: bias
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - status
+     - source
+   * - bias_startup
+     - 20 us or less
+     - 8.556 to 12.86 us
+     - slow temp=-40
+     - met
+     - layout netlists
+
+.. end results
+
+.. results: sensor
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - worst at
+     - status
+     - source
+   * - ratio_error
+     - -1 to 1 %, 3 sigma of 30
+     - -0.6055 to 0.5622 %
+     - tt temp=-40, 3sigma of 30 samples
+     - met
+     - layout netlists
+
+.. end results

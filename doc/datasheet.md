@@ -60,50 +60,106 @@ where dVS is the step of the unit that feeds the follower during sampling, Vos t
 
 K is the curvature of the follower's step after the two-point trim at typical and 1.2 V (`dartherm/transfer.py`), and it vanishes at both trim points.
 
-The trim coefficients come from the test mode. At 30 and 100 C and 1.2 V the tester forces codes for each pointer, counts the decisions over fresh samples and takes the code at which half the decisions are 1. The trim point of a pointer is that threshold minus 0.5 LSB, because a conversion returns the floor of its threshold and a sum of codes averages half an LSB lower per conversion. The nine trim points at each temperature add up to the reading that the trim assigns to that temperature. `dartherm/trim.py` carries out the search with a bound on the decisions it may spend and writes a and b to a file. For the typical part without mismatch the model's search gives a = 0.06062 C and b = -295.52 C (`make model`, read back from the run's `trim.json` with `dartherm.trim.load_coefficients`).
+The trim coefficients come from the test mode. At 30 and 100 C and 1.2 V the tester forces codes for each pointer, counts the decisions over fresh samples and takes the code at which half the decisions are 1. The trim point of a pointer is that threshold minus 0.5 LSB, because a conversion returns the floor of its threshold and a sum of codes averages half an LSB lower per conversion. The nine trim points at each temperature add up to the reading that the trim assigns to that temperature. `dartherm/trim.py` carries out the search with a bound on the decisions it may spend and writes a and b to a file. For the typical part without mismatch the model's search gave a = 0.06062 C and b = -295.52 C on the bias before the VG buffer (`make model`, read back from the run's `trim.json` with `dartherm.trim.load_coefficients`), not made again.
 
 ## Characteristics
 
-Every figure below is from the `signoff run` of `.ci/run` on commit c763411, whose circuits, benches and code are those of this commit, unless the table names another run. The source column says whether a figure comes from the model, from schematic netlists, or from a bench in which the comparator core is its extracted layout and the other blocks are schematics. The model takes its parameters from block simulations of the same part at the same corner and mismatch sample, on the extracted comparator.
+The tables below are written by `dartherm/results.py` from the values of one whole `.ci/run`, named in each table's first line. In the channel's configuration the comparator core runs from its extraction and dt_bias, dt_sensor and dt_cdac from their schematics. In the comparator, bias and sensor configurations every cell of the bench is drawn and extracted. The model takes its parameters from block simulations of the same part at the same corner and mismatch sample. In the model rows each part's figure is the signed error of one reading with its own noise, and the figure given is the mean less and plus 3 sigma over the 25 parts. The stretch rows (one-point trim and 50 uV of preamp noise) are missed and gate nothing.
 
-| row | condition | limit | figure (least to greatest) | worst at | source |
+### Channel
+
+<!-- results: dartherm -->
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+| row | limit | figure | worst at | status | source |
 |---|---|---|---|---|---|
-| trim_error_m40c_1v08 | Temperature error after two-point trim, -40 C, 1.08 V | -2 to 2 C, 3 sigma of 25 parts | -0.881 to 1.09 C | fast, mean and 3 sigma of 25 parts | model |
-| trim_error_m40c_1v32 | the same, -40 C, 1.32 V | -2 to 2 C | -1.01 to 1.43 C | fast, mean and 3 sigma of 25 parts | model |
-| trim_error_0c_1v08 | the same, 0 C, 1.08 V | -2 to 2 C | -1.09 to 1.07 C | slow, mean and 3 sigma of 25 parts | model |
-| trim_error_0c_1v32 | the same, 0 C, 1.32 V | -2 to 2 C | -1.31 to 1.42 C | fast, mean and 3 sigma of 25 parts | model |
-| trim_error_60c_1v08 | the same, 60 C, 1.08 V | -2 to 2 C | -1.55 to 1.11 C | tt, mean and 3 sigma of 25 parts | model |
-| trim_error_60c_1v32 | the same, 60 C, 1.32 V | -2 to 2 C | -0.934 to 1.52 C | tt, mean and 3 sigma of 25 parts | model |
-| trim_error_125c_1v08 | the same, 125 C, 1.08 V | -2 to 2 C | -1.38 to 1.26 C | tt, mean and 3 sigma of 25 parts | model |
-| trim_error_125c_1v32 | the same, 125 C, 1.32 V | -2 to 2 C | -1.21 to 1.39 C | tt, mean and 3 sigma of 25 parts | model |
-| one_point_error_m40c | Error after one-point trim at 30 C, -40 C (stretch) | -1 to 1 C | -1.58 to 1.71 C | fast, mean and 3 sigma of 25 parts | model |
-| one_point_error_125c | Error after one-point trim at 30 C, 125 C (stretch) | -1 to 1 C | -2.47 to 2.57 C | fast, mean and 3 sigma of 25 parts | model |
-| preamp_noise | Preamp input noise at 125 C, estimate from .noise | 80 uV or less | 64.2 to 65.9 uV | slow temp=125 | extracted comparator |
-| preamp_noise_stretch | the same against the stretch limit | 50 uV or less | 64.2 to 65.9 uV | slow temp=125 | extracted comparator |
-| decision_time | Decision of 60 uV after 25 mV the other way | 150 ns or less | 106 to 109 ns | slow | extracted comparator |
-| ratio_error | Raw I:8I ratio error before DEM, 3 sigma of 30 parts | -1 to 1 % | -0.369 to 0.429 % | slow temp=-40, 3sigma of 30 samples | schematic with mismatch |
-| bias_startup | Bias start-up after a supply ramp | 20 us or less | 7.18 to 14.5 us | slow temp=-40 | schematic |
-| conversion_typical | One conversion against 1024 dVS/VREF at typical | -2 to 2 LSB | 0.645 LSB | tt | schematic, extracted comparator |
-| supply_current | Supply current at typical, 1.2 V, 27 C | 50 uA or less | 46.7 uA | tt | schematic, extracted comparator |
-| supply_droop | Code shift from 1.32 to 1.08 V at 27 C (fractional) | -1 to 1 LSB | -0.249 LSB | tt | schematic, extracted comparator |
-| model_agreement | Model against one conversion on transistors, -40 and 125 C | -2 to 2 LSB | -2 to 1 LSB | slow temp=125 | model and schematic, extracted comparator |
-| trim_search | Test-mode search against a conversion, 30 and 100 C, 1.2 V | -1 to 1 LSB | -1 to 0 LSB | fast temp=30 vdd=1.2 | schematic, extracted comparator |
-| logic_bench | Logic bench failures | 0 | 0 | tt | RTL in Icarus |
-| logic_reset | Unknown outputs after reset | 0 | 0 | tt | RTL in Icarus |
-| flow_setup | Setup slack, routed, slow and fast, 5 % derate | 0 ns or more | 48.6 ns | tt | OpenROAD flow |
-| flow_hold | Hold slack, routed, slow and fast, 5 % derate | 0 ns or more | 0.112 ns | tt | OpenROAD flow |
-| flow_route | Violations after detailed routing | 0 | 0 | tt | OpenROAD flow |
-| comparator_offset | Comparator offset before trim, 30 parts a corner (own row) | -22 to 38 mV | -0.893 to 0.889 mV | tt sample 2 | extracted comparator with mismatch |
-| hold_supply_step | Code shift for a 10 mV supply step inside the hold (own row) | -1 to 1 LSB | -0.472 LSB | tt | schematic, extracted comparator |
-| dac_missing_codes | Smallest step between codes (own row) | 0.5 LSB or more | 1 LSB | tt | model |
+| trim_error_m40c_1v08 | -2 to 2 C, 3 sigma of 25 | -1.401 to 1.492 C | fast, 3sigma of 25 samples | met | model |
+| trim_error_m40c_1v32 | -2 to 2 C, 3 sigma of 25 | -1.2 to 1.209 C | fast, 3sigma of 25 samples | met | model |
+| trim_error_0c_1v08 | -2 to 2 C, 3 sigma of 25 | -1.235 to 1.335 C | fast, 3sigma of 25 samples | met | model |
+| trim_error_0c_1v32 | -2 to 2 C, 3 sigma of 25 | -1.18 to 1.134 C | slow, 3sigma of 25 samples | met | model |
+| trim_error_60c_1v08 | -2 to 2 C, 3 sigma of 25 | -1.448 to 1.093 C | tt, 3sigma of 25 samples | met | model |
+| trim_error_60c_1v32 | -2 to 2 C, 3 sigma of 25 | -1 to 1.221 C | tt, 3sigma of 25 samples | met | model |
+| trim_error_125c_1v08 | -2 to 2 C, 3 sigma of 25 | -1.698 to 1.385 C | slow, 3sigma of 25 samples | met | model |
+| trim_error_125c_1v32 | -2 to 2 C, 3 sigma of 25 | -0.9659 to 1.041 C | fast, 3sigma of 25 samples | met | model |
+| one_point_error_m40c | -1 to 1 C, 3 sigma of 25 | -1.513 to 1.914 C | fast, 3sigma of 25 samples | missed, stretch, gates nothing | model |
+| one_point_error_125c | -1 to 1 C, 3 sigma of 25 | -2.138 to 1.567 C | tt, 3sigma of 25 samples | missed, stretch, gates nothing | model |
+| preamp_noise | 80 uV or less | 67.08 to 68.8 uV | fast temp=125 | met | schematic netlists |
+| preamp_noise_stretch | 50 uV or less | 67.08 to 68.8 uV | fast temp=125 | missed, stretch, gates nothing | schematic netlists |
+| decision_time | 150 ns or less | 65.01 to 87.43 ns | slow | met | schematic netlists |
+| ratio_error | -1 to 1 %, 3 sigma of 30 | -0.7666 to 0.6647 % | slow temp=-40, 3sigma of 30 samples | met | schematic netlists |
+| bias_startup | 20 us or less | 7.669 to 11.98 us | slow temp=-40 | met | schematic netlists |
+| conversion_typical | -2 to 2 LSB | -0.01286 LSB | tt | met | schematic netlists |
+| supply_current | 50 uA or less | 48.82 uA | tt | met | schematic netlists |
+| supply_droop | -1 to 1 LSB | -0.1876 LSB | tt | met | schematic netlists |
+| model_agreement | -2 to 2 LSB | -1 to 1 LSB | tt temp=-40 | met | model against the channel |
+| trim_search | -1 to 1 LSB | 0 LSB | tt temp=30 vdd=1.2 | met | channel, test mode |
+| logic_bench | 0 or less | 0 | tt | met | RTL in Icarus |
+| logic_reset | 0 or less | 0 | tt | met | RTL in Icarus |
+| flow_setup | 0 ns or more | 48.56 ns | tt | met | OpenROAD flow |
+| flow_hold | 0 ns or more | 0.1158 ns | tt | met | OpenROAD flow |
+| flow_route | 0 or less | 0 | tt | met | OpenROAD flow |
+| comparator_offset | -22 to 38 mV | -1.266 to 1.452 mV | tt sample 6 | met | schematic netlists |
+| hold_supply_step | -1 to 1 LSB | -0.4926 LSB | tt | met | schematic netlists |
+| dac_missing_codes | 0.5 LSB or more | 1 LSB | tt | met | model |
+| powerdown_current | 0.1 uA or less | 0.02216 uA | tt | met | schematic netlists |
+| wakeup_settle | 20 us or less | 7.708 to 11.66 us | slow temp=-40 | met | schematic netlists |
+| vs_drift | -0.1 to 0.1 LSB | -0.1085 to 0.0522 LSB | slow temp=-40 | missed | model against the channel |
 
-The comparator configuration of the same run finds no DRC violation in dt_preamp or dt_latch, matches both by LVS, and simulates its decision row on the extracted cells with dt_bias from its schematic (106.4 to 109.1 ns, the item `decision_time/schematic`). The drawn areas are 3070 um2 for dt_preamp and 2110 um2 for dt_latch. The stretch rows (one-point trim and 50 uV of preamp noise) are missed and gate nothing. In the model rows each part's figure is the signed error of one reading with its own noise, and the figure given is the mean less and plus 3 sigma over the 25 parts. The agreement row compares integer codes; its fractional codes differ by -1.1 to +0.2 LSB, because the model leaves out the settling of VS in the sample and step phases (the transient's step is 0.05 to 0.14 mV below the operating points').
+<!-- end results -->
+
+### Drawn blocks
+
+<!-- results: comparator -->
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+| row | limit | figure | worst at | status | source |
+|---|---|---|---|---|---|
+| decision_time | 150 ns or less | 65.01 to 87.43 ns | slow | met | layout netlists |
+
+<!-- end results -->
+
+<!-- results: bias -->
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+| row | limit | figure | worst at | status | source |
+|---|---|---|---|---|---|
+| bias_startup | 20 us or less | 8.556 to 12.86 us | slow temp=-40 | met | layout netlists |
+
+<!-- end results -->
+
+<!-- results: sensor -->
+
+Written by dartherm/results.py from .ci/run in a fresh clone of commit 3430b1f with ../shared beside it and an empty HOME, 58 minutes on 8 cores (3468 s, two single-core runs outside CI alongside for part of it)
+
+| row | limit | figure | worst at | status | source |
+|---|---|---|---|---|---|
+| ratio_error | -1 to 1 %, 3 sigma of 30 | -0.6055 to 0.5622 % | tt temp=-40, 3sigma of 30 samples | met | layout netlists |
+
+<!-- end results -->
+
+### Supply current
+
+The running current follows the devices' speed and the temperature, because the bias core is a PTAT reference. In power-down only leakage remains, which is largest when fast and hot.
+
+| condition | running | power-down |
+|---|---|---|
+| tt, 1.2 V, 27 C | row `supply_current` above | 0.022 uA |
+| ss, 1.08 V, -40 C | 33.9 uA | 0.0031 uA |
+| ff, 1.32 V, 125 C | 86.5 uA | 0.99 uA |
+| ff, 1.08 V, 125 C | 84.8 uA | not run |
+| tt, 1.2 V, 125 C | not run | 0.51 uA |
+| ss, 1.08 V, 125 C | not run | 0.35 uA |
+
+The running figures come from `signoff sim benches/runs.toml channel_corner --corner slow,fast,fast_low` and the power-down figures from `signoff sim signoff/dartherm.toml powerdown --corner tt,slow,fast` and `--corner tt,slow --at temp=125`, all on the schematics of the present bias and sensor with the extracted comparator. A channel that converts continuously draws the running current, so a host that needs a reading every few seconds saves most of it with `enable` low between readings.
 
 ## Curves
 
 ![Code against temperature](plots/code_vs_temperature.png)
 
-The code at 1.2 V over temperature at the three corners from the model, the mean of the nine pointers and of 25 parts, with the whole channel's code on transistors at -40 and 125 C (`make datasheet-plots`, which runs the model and the agreement bench at the three corners).
+The code at 1.2 V over temperature at the three corners from the model, the mean of the nine pointers and of 25 parts, with the whole channel's code on transistors at -40 and 125 C (`make datasheet-plots`, which runs the model and the agreement bench at the three corners). Both curves were made on the bias before the VG buffer and the latch with its 2u tail, and were not made again.
 
 ![Error after the two-point trim](plots/trim_error.png)
 
@@ -115,23 +171,22 @@ The drawn latch of the comparator core (`make layout-plots`). `plots/dt_preamp.p
 
 ## Error budget at the worst point
 
-The largest figure of the trim rows is at 60 C and 1.08 V at typical. There the model gives the terms below, each the mean or the one-sigma size over the 25 parts of `signoff sim signoff/dartherm.toml model --corner tt,slow,fast --samples 25` on the cells of this commit (the runs behind the curves above), as printed by the model bench. Systematic terms add, random terms add as a root sum of squares.
+The largest figure of the trim rows is at 125 C and 1.08 V at the slow corner. There the model gives the terms below, each the mean or the one-sigma size over the 25 parts of the model runs of the `.ci/run` named in the tables above, as the model bench prints them (`build/signoff/dartherm/spec/model/slow_sample_*/command.log`). Systematic terms add, random terms add as a root sum of squares.
 
-| systematic term | C |
+| systematic term, mean of 25 parts | C |
 |---|---|
-| follower step and supply, after trim and fixed correction | -0.10 |
-| comparator offset beyond constant and PTAT (0.02 C from part to part) | -0.01 |
-| hold droop | -0.002 |
-| sum | -0.11 |
+| follower step and supply, after trim and fixed correction | -0.22 |
+| comparator offset beyond constant and PTAT | -0.06, with 0.32 from part to part |
+| hold droop | 0.000 |
 
 | random term, one sigma of one reading | C |
 |---|---|
-| latch noise referred through the preamp gain | 0.37 |
-| preamp noise | 0.14 |
-| reset kT/C of both plates | 0.11 |
-| follower noise at each decision | 0.10 |
-| follower noise frozen at release | 0.09 |
+| follower noise at each decision | 0.17 |
+| preamp noise | 0.15 |
+| latch noise referred through the preamp gain (5.5) | 0.15 |
+| follower noise frozen at release | 0.13 |
+| reset kT/C of both plates | 0.12 |
 | quantization | 0.05 |
-| root sum of squares | 0.44, so 1.31 at 3 sigma |
+| root sum of squares | 0.33 |
 
-The trim points add their own noise, small because the search counts 64 decisions a code, and the row itself reads -1.55 C, the mean less 3 sigma of the 25 parts. The latch's figure is pessimistic: the model integrates the gm of one of the eight fingers of the drawn input device, and a run of the latch alone with every finger summed gives about a third of its noise (review item B5). The latch is the largest random term, and the comparator offset's departure from constant plus PTAT, which was the largest term of all with the first, smaller latch (7.7 C at 3 sigma at -40 C), is now 0.02 C.
+The error of the 25 parts has a mean of -0.16 C and a sigma of 0.50 C, so the row reads -1.70 C, the mean less 3 sigma. The largest part of the spread is the comparator offset's departure from constant plus PTAT, 0.32 C from part to part: each part's offset moves with the supply (design review finding 22), and a trim at 1.2 V leaves that shift at 1.08 V. The model now sums the latch's noise over every finger of the drawn input device, which brought the latch term from 0.37 C to 0.15 C.

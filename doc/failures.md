@@ -179,3 +179,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The bias layout kept XMP and XMR in the row's nwell on VDD after the schematic moved their bodies to their own sources, and LVS reported VDD with two pMOS bodies too many and VGEN unmatched. XMR and each half of XMP now sit in nwells of their own, tapped on VGEN and VG at mirrored places, with 1.88 um of p-well to the next well (NW.b1 asks 1.8 um between wells on different nets). The area is unchanged at 37740 um2.
 - With the pull-up gate of XT0 on VDD (the dead_startup fault, drawn as well), the start-up bench on the extracted bias at slow and -40 C stopped 0.38 us into the 1 us ramp with a time step too small at VDD, in both configurations, and the row gave no value. In the same run of the channel configuration the 100 us ramp settled 54.1 us after its end and the copy held in the dead state never reached the running current. The bench gets no value there, so the fault cannot pass the row unnoticed, but its catch rests on the aborted ramp as much as on the dead copy.
 - In the bias configuration the shunt makes the transient's operating point fall back to a transient one at slow and -40 C, and that fallback starts the copy held in the dead state. The dead copy then reads 0 us there, with and without the fault, while the channel configuration, which has no shunt, reads 12.86 us for it. Only the channel configuration exercises the dead state at that point.
+- The shunt was taken out of the bias configuration once the final layout ran the ramp at every corner without it (8.6 to 12.9 us, `signoff sim signoff/bias.toml startup --corner tt,slow,fast --at temp=-40,125`). At tt and at fast, both at -40 C, the first operating point still falls back to a transient one, and the copy held in the dead state reads 0 us there.
+
+## Drawn blocks in the channel's configuration
+
+- Seen: with dt_bias and dt_sensor given their layouts in `signoff/dartherm.toml`, one run of the ratio deck took 3.5 minutes instead of about 10 s, and the locked ratio row alone needs 180 runs in each of two configurations.
+- Cause: Magic's flat extraction holds every finger as a device of its own, 454 in dt_bias and 604 in dt_sensor against about 240 devices in the two schematics, and every operating point of the ratio deck needs dynamic gmin stepping from scratch, about 4 to 6 s each. A DC sweep through the unit states from one solution fell back to a 200 us transient operating point and was slower still. KLU saves about a third of each operating point.
+- Fix: the ratio deck solves the all-dump state once and judges pointer 0 only (`--at pointers=9` prints every pointer), and the sensor configuration runs it on KLU. `signoff/dartherm.toml` keeps both blocks on their schematics, and their drawn rows are judged in `bias.toml`, `sensor.toml` and `comparator.toml`. The move of the channel's rows onto the drawn blocks stands in `signoff/pending`.
+- Driving the channel's EN from the logic's `bias_en` in the channel decks starts the bias 0.6 us later than the supply ramp, and VS drifted by -0.104 LSB at tt against -0.071 LSB with EN tied to VDD. The decks tie EN to VDD, so the rows stay comparable, and the figure is recorded in the README.

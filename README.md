@@ -157,7 +157,7 @@ The agreement and trim benches print a fractional difference beside their intege
 | slow, 30 C / 100 C | 0 / 0 | -0.211 / -0.230 |
 | fast, 30 C / 100 C | 0 / 0 | -0.258 / -0.284 |
 
-Every integer figure sits one LSB or more inside its limit. At slow the model's fractional threshold lies 0.66 to 0.84 LSB above the channel's, the largest difference, which the model's comparator offset, taken from static block decks, does not explain (design review finding 22).
+Every integer figure sits one LSB or more inside its limit. Both fractional codes leave the comparator offset out, so their difference holds the step, the array and the droop. At slow the channel's fractional code lies 0.66 to 0.84 LSB below the model's, the largest difference, and its cause is not traced.
 
 The row `vs_drift` misses at slow and -40 C and stands in `signoff/pending` with its figure. The channel's rows still run on the schematics of the drawn bias and sensor, because their flat extractions make every operating point some twenty times slower (`doc/failures.md`), so their move onto the drawn blocks is pending as well.
 

@@ -142,6 +142,11 @@ The plan of the channel was reviewed before circuit work by reviewers who had on
      - medium
      - Every extracted device with its gate on INP between the tail and the output counts, in either orientation.
      - ``tests/test_model.py`` (fingers in both orientations), and the model bench, whose latch term fell from 0.37 C to 0.15 C a reading at the worst point of the trim rows (model runs of the run named below). The budget in ``doc/datasheet.md`` follows.
+   * - B6
+     - With the drawn bias and sensor, ``vs_drift`` fails at typical as well, at -40 C and at 27 C.
+     - medium
+     - Open, in ``signoff/pending``.
+     - Not built: ``drawn_bias_sensor_rows``; CI runs the channel on the schematic bias and sensor.
    * - 22
      - The comparator's threshold moves with the supply part by part (up to 1 LSB from 1.08 to 1.32 V), and the model took the latch's offset at 1.2 V only.
      - medium

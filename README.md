@@ -159,7 +159,7 @@ The agreement and trim benches print a fractional difference beside their intege
 
 Every integer figure sits one LSB or more inside its limit. Both fractional codes leave the comparator offset out, so their difference holds the step, the array and the droop. At slow the channel's fractional code lies 0.66 to 0.84 LSB below the model's, the largest difference, and its cause is not traced.
 
-The row `vs_drift` misses at slow and -40 C and stands in `signoff/pending` with its figure. The channel's rows still run on the schematics of the drawn bias and sensor, because their flat extractions make every operating point some twenty times slower (`doc/failures.md`), so their move onto the drawn blocks is pending as well.
+The row `vs_drift` misses at slow and -40 C with the schematic bias and sensor, and with the drawn bias and sensor it fails at typical as well, at -40 C and at 27 C; it stands in `signoff/pending` with its figure. The channel's rows still run on the schematics of the drawn bias and sensor, because their flat extractions make every operating point some twenty times slower (`doc/failures.md`), so their move onto the drawn blocks is pending as well.
 
 ### Offset bound
 
@@ -181,7 +181,7 @@ Each was run once with the command given, from `benches/runs.toml`, which adds t
 | latch memory of the previous decision (review item B4) | threshold after a high decision less the one after a low, latch alone with 250 ns of reset: -13.2 uV at slow, -40 C, 0 to -9.3 uV elsewhere, against 20 uV | `signoff sim benches/runs.toml latch_memory --corner tt,slow,fast --at temp=-40,125` |
 | comparator offset at both supply ends (finding 22, before the VG buffer) | -0.83 to +0.95 mV at 1.08 V, -0.80 to +1.04 mV at 1.32 V over 30 parts, per-part shift -62.8 to +155.7 uV | `signoff sim signoff/dartherm.toml offset --corner tt --samples 30 --at vdd=1.08,1.32` |
 | agreement at ff, 1.08 V (finding 22, before the VG buffer) | 125 C: transistor code 772, fractional 773.16, model 773 and 773.05; -40 C: 471 against 470, fractional +0.13 LSB | `signoff sim benches/runs.toml agreement --corner fast_low` |
-| VS after the unit step (finding 23) | the channel with the logic replaced by fixed levels: VS moves by -3.0 uV over a conversion at tt (-44 uV before the VG buffer), -0.7, -0.2, 0 and +0.1 uV with the step phase 2, 4, 6 and 8 cycles longer | `signoff sim benches/runs.toml step_kick --corner tt` |
+| VS after the unit step (finding 23) | the channel with the schematic bias and sensor and the logic replaced by fixed levels: VS moves by -3.0 uV over a conversion at tt (-44 uV before the VG buffer), -0.7, -0.2, 0 and +0.1 uV with the step phase 2, 4, 6 and 8 cycles longer | `signoff sim benches/runs.toml step_kick --corner tt` |
 | supply current at the corners (finding 24) | 33.9 uA at slow, 86.5 uA at fast, 84.8 uA at ff, 1.08 V, 125 C, running | `signoff sim benches/runs.toml channel_corner --corner slow,fast,fast_low` |
 | current in power-down at the corners (finding 24) | 0.022 uA at tt, 0.0031 uA at slow, 0.99 uA at fast; 0.51 uA at tt and 0.35 uA at slow at 125 C | `signoff sim signoff/dartherm.toml powerdown --corner tt,slow,fast`, and `--corner tt,slow --at temp=125` |
 | channel with EN from the logic's `bias_en` (a copy of `benches/channel_logic.inc` with EN on the bridged `bias_en`, not committed) | at tt the bias starts at the first edge after reset: code 591, fractional 591.51, 48.8 uA, `vs_drift_lsb` -0.104 | `signoff sim signoff/dartherm.toml channel --corner tt` on that copy |
